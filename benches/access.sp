@@ -1,0 +1,105 @@
+* bench: read access at the slow corner
+* ==============================================================================
+* access.sp -- falling clock edge to DOUT
+* ==============================================================================
+
+.include "../netlists/macro.sp"
+.include "../netlists/array.sp"
+.include "../netlists/ctrl.sp"
+.include "../cells/tile16.sp"
+
+* supplies through their source resistance
+Vdd_src  vdd_src  0 {vdd}
+Rdd      vdd_src  vdd 1
+Vret_src vret_src 0 {vret}
+Rret     vret_src vret 10
+
+* clock, 4 MHz, rising edges at k * 250 ns
+Vclk clk_src 0 pulse(0 {vdd} 0 2n 2n 123n 250n)
+Rclk clk_src clk 2k
+
+* reset released before edge 1, no sleep
+Vrst   rst_src   0 pwl(0 0 150n 0 152n {vdd})
+Rrst   rst_src   rst_n 2k
+Vsleep sleep_src 0 0
+Rsleep sleep_src sleep 2k
+
+* address, write enable and data
+.include "macro_access_pins.inc"
+
+Xmac clk rst_n sleep wen a0 a1 a2 a3 a4 a5
++ din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
++ ready vdd vret 0 pistil_macro
+
+* output loads
+Cdout0  dout0  0 10f
+Cdout1  dout1  0 10f
+Cdout2  dout2  0 10f
+Cdout3  dout3  0 10f
+Cdout4  dout4  0 10f
+Cdout5  dout5  0 10f
+Cdout6  dout6  0 10f
+Cdout7  dout7  0 10f
+Cdout8  dout8  0 10f
+Cdout9  dout9  0 10f
+Cdout10 dout10 0 10f
+Cdout11 dout11 0 10f
+Cdout12 dout12 0 10f
+Cdout13 dout13 0 10f
+Cdout14 dout14 0 10f
+Cdout15 dout15 0 10f
+Cready  ready  0 10f
+
+* initial data, inverse checkerboard on the retention rail
+.include "../netlists/macro_ic.inc"
+
+* sleep state, taken without an operating point
+.include "../netlists/sleep_ic.inc"
+.ic v(xmac.vddm)={vret} v(xmac.vddp)=0
+
+.save v(clk) v(ready) v(vdd) v(xmac.vddm) v(xmac.vddp) v(xmac.sat)
+.save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
+.save v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+.include "../netlists/macro_save.inc"
+
+.control
+set num_threads=1
+tran 20n 3750n uic
+
+* start-up
+meas tran trim_saturated find v(xmac.sat) at=2400n
+
+* state at measurement start, the rising edge of the first write
+set tcheck = 2490n
+meas tran rail_vddm find v(xmac.vddm) at=2490n
+meas tran rail_vddp find v(xmac.vddp) at=2490n
+.include "../netlists/macro_state.inc"
+
+* read data
+meas tran vdd_level find v(vdd) at=2490n
+let half_rail = vdd_level / 2
+set half_v = "$&half_rail"
+.include "macro_access_checks.inc"
+
+* access of the far column, from the falling edge that opens each read
+* DOUT is high after the trim cycles, row 63 holds zeros and row 62 ones, so
+* DOUT15 falls in cycle 13 and rises in cycle 14.
+meas tran tacc_fall_s trig v(clk) val=$half_v fall=14 targ v(dout15) val=$half_v fall=1 from=3375n
+meas tran tacc_rise_s trig v(clk) val=$half_v fall=15 targ v(dout15) val=$half_v rise=1 from=3625n
+let tacc_ns = 1e9 * max(tacc_rise_s, tacc_fall_s)
+print tacc_ns
+
+* one DOUT transition a read
+meas tran fall_first when v(dout15)=$half_v cross=1 from=3250n to=3500n
+meas tran fall_last when v(dout15)=$half_v cross=last from=3250n to=3500n
+meas tran rise_first when v(dout15)=$half_v cross=1 from=3500n to=3750n
+meas tran rise_last when v(dout15)=$half_v cross=last from=3500n to=3750n
+let extra_transitions = (fall_last - fall_first > 1e-12) + (rise_last - rise_first > 1e-12)
+print extra_transitions
+if extra_transitions > 0
+  echo "Error: DOUT15 made more than one transition in one read"
+end
+.endc
+
+.end

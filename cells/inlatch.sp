@@ -1,0 +1,37 @@
+* ==============================================================================
+* inlatch.sp -- positive-edge input flip-flop on the periphery rail
+* ==============================================================================
+
+.subckt inlatch D CLK Q VDDP VSS
+
+* local clock
+Xckbp  ckb  CLK  VDDP VDDP sg13_lv_pmos w=0.3u  l=0.18u as=0.09p  ad=0.09p  ps=1.2u pd=1.2u
+Xckbn  ckb  CLK  VSS  VSS  sg13_lv_nmos w=0.15u l=0.18u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+Xckp   ck   ckb  VDDP VDDP sg13_lv_pmos w=0.3u  l=0.18u as=0.09p  ad=0.09p  ps=1.2u pd=1.2u
+Xckn   ck   ckb  VSS  VSS  sg13_lv_nmos w=0.15u l=0.18u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+
+* master, open while CLK is low
+Xmtn   D    ckb  m    VSS  sg13_lv_nmos w=0.15u l=0.18u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+Xmtp   D    ck   m    VDDP sg13_lv_pmos w=0.15u l=0.18u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+Xmip   mb   m    VDDP VDDP sg13_lv_pmos w=0.3u  l=0.18u as=0.09p  ad=0.09p  ps=1.2u pd=1.2u
+Xmin   mb   m    VSS  VSS  sg13_lv_nmos w=0.15u l=0.18u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+Xmfp1  mfp  mb   VDDP VDDP sg13_lv_pmos w=0.15u l=0.18u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+Xmfp2  m    ckb  mfp  VDDP sg13_lv_pmos w=0.15u l=0.18u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+Xmfn2  m    ck   mfn  VSS  sg13_lv_nmos w=0.15u l=0.18u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+Xmfn1  mfn  mb   VSS  VSS  sg13_lv_nmos w=0.15u l=0.18u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+
+* slave, open while CLK is high
+Xstn   mb   ck   sb   VSS  sg13_lv_nmos w=0.15u l=0.18u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+Xstp   mb   ckb  sb   VDDP sg13_lv_pmos w=0.3u  l=0.18u as=0.09p  ad=0.09p  ps=1.2u pd=1.2u
+Xsip   s    sb   VDDP VDDP sg13_lv_pmos w=0.15u l=0.18u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+Xsin   s    sb   VSS  VSS  sg13_lv_nmos w=0.15u l=0.18u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+Xsfp1  sfp  s    VDDP VDDP sg13_lv_pmos w=0.15u l=0.18u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+Xsfp2  sb   ck   sfp  VDDP sg13_lv_pmos w=0.15u l=0.18u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+Xsfn2  sb   ckb  sfn  VSS  sg13_lv_nmos w=0.15u l=0.18u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+Xsfn1  sfn  s    VSS  VSS  sg13_lv_nmos w=0.15u l=0.18u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+
+* output
+Xqp    Q    sb   VDDP VDDP sg13_lv_pmos w=0.6u  l=0.18u as=0.18p  ad=0.18p  ps=1.8u pd=1.8u
+Xqn    Q    sb   VSS  VSS  sg13_lv_nmos w=0.3u  l=0.25u as=0.09p  ad=0.09p  ps=1.2u pd=1.2u
+
+.ends
