@@ -40,9 +40,6 @@ Cready ready 0 10f
 
 .include "../netlists/slice_ic.inc"
 
-* sleep state, taken without an operating point
-.include "../netlists/sleep_ic.inc"
-.ic v(vddm)={vret} v(vddmc)={vret} v(vddp)=0 v(vddpc)=0
 
 .save v(clk) v(ready) v(dout0) v(vddm) v(vddp) v(vdd) v(vret)
 .save i(vdd_src) i(vret_src) i(vcol_p) i(vcol_m)
@@ -50,7 +47,7 @@ Cready ready 0 10f
 
 .control
 set num_threads=1
-tran 20n 7500n uic
+tran 20n 7500n
 
 * state at measurement start, edge 14
 set tcheck = 3490n

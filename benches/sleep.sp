@@ -41,9 +41,6 @@ Cready ready 0 10f
 * retained data, inverse checkerboard, so each write bitline sees half ones
 .include "../netlists/slice_ic.inc"
 
-* sleep state, taken without an operating point
-.include "../netlists/sleep_ic.inc"
-.ic v(vddm)={vret} v(vddmc)={vret} v(vddp)=0 v(vddpc)=0
 
 .save v(clk) v(ready) v(dout0) v(vddm) v(vddp) v(vdd) v(vret)
 .save i(vdd_src) i(vret_src) i(vcol_p) i(vcol_m)
@@ -51,7 +48,7 @@ Cready ready 0 10f
 
 .control
 set num_threads=1
-tran 20n 12000n uic
+tran 20n 12000n
 
 * state at measurement start, the last read before sleep
 set tcheck = 3490n

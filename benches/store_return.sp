@@ -54,9 +54,6 @@ Cready  ready  0 10f
 * initial data, inverse checkerboard on the retention rail
 .include "../netlists/macro_ic.inc"
 
-* sleep state, taken without an operating point
-.include "../netlists/sleep_ic.inc"
-.ic v(xmac.vddm)={vret} v(xmac.vddp)=0
 
 .save v(clk) v(ready) v(vdd) v(xmac.vddm) v(xmac.vddp) v(xmac.sat)
 .save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
@@ -65,7 +62,7 @@ Cready  ready  0 10f
 
 .control
 set num_threads=1
-tran 20n 22500n uic
+tran 20n 22500n
 
 * start-up
 meas tran trim_saturated find v(xmac.sat) at=2400n

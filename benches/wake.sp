@@ -41,16 +41,13 @@ Cready ready 0 10f
 * retained data, inverse checkerboard on the retention rail
 .include "../netlists/slice_ic.inc"
 
-* sleep state, taken without an operating point
-.include "../netlists/sleep_ic.inc"
-.ic v(vddm)={vret} v(vddmc)={vret} v(vddp)=0 v(vddpc)=0
 
-.save v(clk) v(ready) v(dout0) v(vddm) v(vddp) v(xmac.xhdr.gate_act) v(xmac.sat)
+.save v(clk) v(vdd) v(ready) v(dout0) v(vddm) v(vddp) v(xmac.xhdr.gate_act) v(xmac.sat)
 .include "../netlists/slice_save.inc"
 
 .control
 set num_threads=1
-tran 20n 5000n uic
+tran 20n 5000n
 
 * state at measurement start, before the header swap
 set tcheck = 1490n

@@ -34,4 +34,10 @@ Xsfn  sf   Q    VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.
 Xs2n  sf   sb_n sb   VSS  sg13_lv_nmos w=0.15u l=0.18u as=0.045p ad=0.045p ps=0.9u pd=0.9u
 Xs2p  sf   st   sb   VDDP sg13_lv_pmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u pd=0.9u
 
+* power-up preference
+* Gate capacitance from mb and sb to VDDP lifts both as the periphery rail
+* ramps, so the flip-flop wakes up holding 0 instead of sitting metastable.
+Xpmb  VDDP mb   VDDP VDDP sg13_lv_pmos w=0.3u  l=0.3u  as=0.09p ad=0.09p ps=1.2u pd=1.2u
+Xpsb  VDDP sb   VDDP VDDP sg13_lv_pmos w=0.3u  l=0.3u  as=0.09p ad=0.09p ps=1.2u pd=1.2u
+
 .ends outlatch

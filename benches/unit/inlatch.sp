@@ -17,7 +17,7 @@ Vss  vss  0 0
 Vclk clk_src 0 pulse(0 {vdd} {start} 2n 2n 123n {period})
 Rclk clk_src clk 2k
 
-* tcq: D toggles 5 ns after every edge, so Q rises at edge 1 and falls at edge 2
+* clock-to-Q, D changes 5 ns after every edge, so Q rises at edge 1 and falls at edge 2
 Vd1  d1_src 0 pwl(0 0
 + {edge0 + 4n}            0      {edge0 + 6n}            {vdd}
 + {edge0 + period + 4n}   {vdd}  {edge0 + period + 6n}   0
@@ -27,7 +27,7 @@ Rd1  d1_src d1 2k
 X1   d1 clk q1 vddp vss inlatch
 C1   q1 0 10f
 
-* hold: D rises 3 ns after edge 1 and falls 3 ns after edge 2
+* hold, D rises 3 ns after edge 1 and falls 3 ns after edge 2
 Vd2  d2_src 0 pwl(0 0
 + {edge0 + period + 2n}   0      {edge0 + period + 4n}   {vdd}
 + {edge0 + 2*period + 2n} {vdd}  {edge0 + 2*period + 4n} 0)
@@ -35,7 +35,7 @@ Rd2  d2_src d2 2k
 X2   d2 clk q2 vddp vss inlatch
 C2   q2 0 10f
 
-* setup: D rises 30 ns before edge 1 and falls 30 ns before edge 2
+* setup, D rises 30 ns before edge 1 and falls 30 ns before edge 2
 Vd3  d3_src 0 pwl(0 0
 + {edge0 + period - 31n}   0     {edge0 + period - 29n}   {vdd}
 + {edge0 + 2*period - 31n} {vdd} {edge0 + 2*period - 29n} 0)
@@ -55,12 +55,12 @@ C3   q3 0 10f
 .meas tran tcq_fall trig v(clk) val={vdd/2} rise=3 targ v(q1) val={vdd/2} fall=1
 .meas tran tcq_ns   param='1e9*max(tcq_rise, tcq_fall)'
 
-* hold: neither late change reaches Q before the next edge
-.meas tran q2_max_e1 max v(q2) from={edge0 + period}      to={edge0 + 2*period}
+* neither late change may reach Q before the following edge
+.meas tran q2_max_e1 max v(q2) from={edge0 + period}          to={edge0 + 2*period}
 .meas tran q2_min_e2 min v(q2) from={edge0 + 2*period + 20n} to={edge0 + 3*period}
 .meas tran hold_ok   param='(q2_max_e1 < 0.1*vdd) && (q2_min_e2 > 0.9*vdd) ? 1 : 0'
 
-* setup: both early changes are captured
+* both early changes must be captured
 .meas tran q3_e1    find v(q3) at={edge0 + period + 100n}
 .meas tran q3_e2    find v(q3) at={edge0 + 2*period + 100n}
 .meas tran setup_ok param='(q3_e1 > 0.9*vdd) && (q3_e2 < 0.1*vdd) ? 1 : 0'

@@ -277,7 +277,7 @@ run
 * worst excursion of every wordline outside its own access
 let worst = 0
 let row = 0
-while row < 64
+while row lt 64
   let read_line  = abs(v(rwlf$&row))
   let write_line = abs(v(wwlf$&row))
   if row eq 37
