@@ -51,7 +51,7 @@ Cdout14 dout14 0 10f
 Cdout15 dout15 0 10f
 Cready  ready  0 10f
 
-* initial data, inverse checkerboard on the retention rail
+* initial data, inverse checkerboard
 .include "../netlists/macro_ic.inc"
 
 
@@ -62,36 +62,36 @@ Cready  ready  0 10f
 
 .control
 set num_threads=1
-tran 20n 3750n
+tran 20n 3000n
 
 * start-up
-meas tran trim_saturated find v(xmac.sat) at=2400n
+meas tran trim_saturated find v(xmac.sat) at=1700n
 
 * state at measurement start, the rising edge of the first write
-set tcheck = 2490n
-meas tran rail_vddm find v(xmac.vddm) at=2490n
-meas tran rail_vddp find v(xmac.vddp) at=2490n
+set tcheck = 1740n
+meas tran rail_vddm find v(xmac.vddm) at=1740n
+meas tran rail_vddp find v(xmac.vddp) at=1740n
 .include "../netlists/macro_state.inc"
 
 * read data
-meas tran vdd_level find v(vdd) at=2490n
+meas tran vdd_level find v(vdd) at=1740n
 let half_rail = vdd_level / 2
 set half_v = "$&half_rail"
 .include "macro_access_checks.inc"
 
 * access of the far column, from the falling edge that opens each read
 * DOUT is high after the trim cycles, row 63 holds zeros and row 62 ones, so
-* DOUT15 falls in cycle 13 and rises in cycle 14.
-meas tran tacc_fall_s trig v(clk) val=$half_v fall=14 targ v(dout15) val=$half_v fall=1 from=3375n
-meas tran tacc_rise_s trig v(clk) val=$half_v fall=15 targ v(dout15) val=$half_v rise=1 from=3625n
+* DOUT15 falls in cycle 10 and rises in cycle 11.
+meas tran tacc_fall_s trig v(clk) val=$half_v fall=11 targ v(dout15) val=$half_v fall=1 from=2625n
+meas tran tacc_rise_s trig v(clk) val=$half_v fall=12 targ v(dout15) val=$half_v rise=1 from=2875n
 let tacc_ns = 1e9 * max(tacc_rise_s, tacc_fall_s)
 print tacc_ns
 
 * one DOUT transition a read
-meas tran fall_first when v(dout15)=$half_v cross=1 from=3250n to=3500n
-meas tran fall_last when v(dout15)=$half_v cross=last from=3250n to=3500n
-meas tran rise_first when v(dout15)=$half_v cross=1 from=3500n to=3750n
-meas tran rise_last when v(dout15)=$half_v cross=last from=3500n to=3750n
+meas tran fall_first when v(dout15)=$half_v cross=1 from=2500n to=2750n
+meas tran fall_last when v(dout15)=$half_v cross=last from=2500n to=2750n
+meas tran rise_first when v(dout15)=$half_v cross=1 from=2750n to=3000n
+meas tran rise_last when v(dout15)=$half_v cross=last from=2750n to=3000n
 let extra_transitions = (fall_last - fall_first > 1e-12) + (rise_last - rise_first > 1e-12)
 print extra_transitions
 if extra_transitions > 0

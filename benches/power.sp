@@ -18,10 +18,10 @@ Rret     vret_src vret 10
 Vclk clk_src 0 pulse(0 {vdd} 0 2n 2n 123n 250n)
 Rclk clk_src clk 2k
 
-* reset released in sleep, wake after edge 4
+* reset released before edge 1
 Vrst   rst_src   0 pwl(0 0 150n 0 152n {vdd})
 Rrst   rst_src   rst_n 2k
-Vsleep sleep_src 0 pwl(0 {vdd} 1005n {vdd} 1007n 0)
+Vsleep sleep_src 0 0
 Rsleep sleep_src sleep 2k
 
 * writes and reads in turn on rows 48 to 55
@@ -47,19 +47,19 @@ Cready ready 0 10f
 
 .control
 set num_threads=1
-tran 20n 7500n
+tran 20n 6250n
 
-* state at measurement start, edge 14
-set tcheck = 3490n
-meas tran rail_vddm find v(vddm) at=3490n
-meas tran rail_vddp find v(vddp) at=3490n
+* state at measurement start, edge 9
+set tcheck = 2240n
+meas tran rail_vddm find v(vddm) at=2240n
+meas tran rail_vddp find v(vddp) at=2240n
 .include "../netlists/slice_state.inc"
 
-* energy over edges 14 to 30
+* energy over edges 9 to 25
 let supply_w = -(v(vdd) * i(vdd_src) + v(vret) * i(vret_src))
 let column_w = v(vddp) * i(vcol_p) + v(vddm) * i(vcol_m)
-meas tran supply_j integ supply_w from=3500n to=7500n
-meas tran column_j integ column_w from=3500n to=7500n
+meas tran supply_j integ supply_w from=2250n to=6250n
+meas tran column_j integ column_w from=2250n to=6250n
 let active_uw = (supply_j + 15 * column_j) / 4e-6 * 1e6
 let column_share_uw = 16 * column_j / 4e-6 * 1e6
 echo "active_uw is one simulated column scaled by sixteen, plus the simulated periphery"
@@ -67,7 +67,7 @@ print column_share_uw
 print active_uw
 
 * read data
-meas tran vdd_level find v(vdd) at=3490n
+meas tran vdd_level find v(vdd) at=2240n
 let half_rail = vdd_level / 2
 .include "slice_power_checks.inc"
 .endc

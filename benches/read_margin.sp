@@ -9,7 +9,7 @@
 * clock (two inverters and a NOR2), so the wordline rises no later than in
 * the macro.
 
-.include "../netlists/column.sp"
+.include "../netlists/column4.sp"
 
 * supplies through their source resistance
 Vdd_src vdd_src 0 {vdd}
@@ -61,12 +61,8 @@ Cl1 rwl1 0 9.6f
 Cl2 rwl2 0 9.6f
 Cl3 rwl3 0 9.6f
 
-* one column, the other rows idle
-Xcol 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ rwl0 rwl1 rwl2 rwl3 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ wbl wblb rbl vgc vdd vdd 0 column
+* one column: four real cells, the other sixty as loads
+Xcol rwl0 rwl1 rwl2 rwl3 wbl wblb rbl vgc vdd vdd 0 column4
 Xwbl wbl  0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 Xwbb wblb 0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 
@@ -107,8 +103,8 @@ foreach weight 4 2 1
   if trial % 2 >= 1
     alter vt0 dc = 0
   end
-  tran 5n 500n
-  meas tran cmp_level find v(cmp) at=495n
+  tran 5n 250n
+  meas tran cmp_level find v(cmp) at=245n
   if cmp_level > half_supply
     set code = $trial_s
   end
@@ -117,9 +113,10 @@ let trim_code = $code
 print trim_code
 
 * reads at a code: rows 0 to 3 in cycles 1 to 4, rows 0 and 2 hold 1
+* Pass 1 applies the code of the search, pass 0 the reset code.
 alter vcal dc = $&supply
-foreach pass trimmed untrimmed
-  if $pass eq untrimmed
+foreach pass 1 0
+  if $pass = 0
     set code = 4
   end
   let applied = $code
@@ -153,19 +150,27 @@ foreach pass trimmed untrimmed
   meas tran q1 find v(q) at=745n
   meas tran q2 find v(q) at=995n
   meas tran q3 find v(q) at=1245n
-  let read_errors = (q0 > half_supply) + (q1 < half_supply) + (q2 > half_supply) + (q3 < half_supply)
+  let read_errors = (q0 gt half_supply) + (q1 lt half_supply) + (q2 gt half_supply) + (q3 lt half_supply)
   let trip = (trip1 + trip3) / 2
-  let margin_low = trip - max(low1, low3)
-  let margin_high = min(high0, high2) - trip
-  let margin = min(margin_low, margin_high)
-  if $pass eq trimmed
-    let margin_mv = 1000 * margin
-    let trimmed_read_errors = read_errors
-    set margin_s = "$&margin_mv"
+  let worst_low = low1
+  if low3 > worst_low
+    let worst_low = low3
+  end
+  let worst_high = high0
+  if high2 < worst_high
+    let worst_high = high2
+  end
+  let margin = trip - worst_low
+  if worst_high - trip < margin
+    let margin = worst_high - trip
+  end
+  let pass_margin_mv = 1000 * margin
+  print trip worst_low worst_high pass_margin_mv read_errors
+  if $pass = 1
+    set margin_s = "$&pass_margin_mv"
     set errors_s = "$&read_errors"
   else
-    let untrimmed_margin_mv = 1000 * margin
-    set untrimmed_s = "$&untrimmed_margin_mv"
+    set untrimmed_s = "$&pass_margin_mv"
   end
 end
 

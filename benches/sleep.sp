@@ -14,14 +14,14 @@ Rdd      vdd_src  vdd 1
 Vret_src vret_src 0 {vret}
 Rret     vret_src vret 10
 
-* clock, 4 MHz, stopped low after edge 17
-Vclk clk_src 0 pulse(0 {vdd} 0 2n 2n 123n 250n 18)
+* clock, 4 MHz, stopped low after edge 12
+Vclk clk_src 0 pulse(0 {vdd} 0 2n 2n 123n 250n 13)
 Rclk clk_src clk 2k
 
-* reset released in sleep, wake after edge 4, sleep again after edge 13
+* reset released before edge 1, sleep asked after edge 8
 Vrst   rst_src   0 pwl(0 0 150n 0 152n {vdd})
 Rrst   rst_src   rst_n 2k
-Vsleep sleep_src 0 pwl(0 {vdd} 1005n {vdd} 1007n 0 3255n 0 3257n {vdd})
+Vsleep sleep_src 0 pwl(0 0 2005n 0 2007n {vdd})
 Rsleep sleep_src sleep 2k
 
 * reads of row 50, which holds 1, so DOUT is high when sleep is asked
@@ -51,13 +51,13 @@ set num_threads=1
 tran 20n 12000n
 
 * state at measurement start, the last read before sleep
-set tcheck = 3490n
-meas tran rail_vddm find v(vddm) at=3490n
-meas tran rail_vddp find v(vddp) at=3490n
+set tcheck = 1990n
+meas tran rail_vddm find v(vddm) at=1990n
+meas tran rail_vddp find v(vddp) at=1990n
 .include "../netlists/slice_state.inc"
 
 * DOUT high when sleep was asked, low in sleep
-meas tran dout_before_sleep find v(dout0) at=3490n
+meas tran dout_before_sleep find v(dout0) at=1990n
 meas tran dout_in_sleep find v(dout0) at=11000n
 
 * leakage, averaged once the rails have settled

@@ -18,7 +18,7 @@ Rret     vret_src vret 10
 Vclk clk_src 0 pulse(0 {vdd} 0 2n 2n 123n 250n)
 Rclk clk_src clk 2k
 
-* reset released before edge 1, no sleep
+* reset released before edge 1, no sleep; READY after edge 5
 Vrst   rst_src   0 pwl(0 0 150n 0 152n {vdd})
 Rrst   rst_src   rst_n 2k
 Vsleep sleep_src 0 0
@@ -51,7 +51,7 @@ Cdout14 dout14 0 10f
 Cdout15 dout15 0 10f
 Cready  ready  0 10f
 
-* initial data, inverse checkerboard on the retention rail
+* initial data, inverse checkerboard
 .include "../netlists/macro_ic.inc"
 
 
@@ -62,19 +62,19 @@ Cready  ready  0 10f
 
 .control
 set num_threads=1
-tran 20n 22500n
+tran 20n 21750n
 
 * start-up
-meas tran trim_saturated find v(xmac.sat) at=2400n
+meas tran trim_saturated find v(xmac.sat) at=1700n
 
 * state at measurement start, the rising edge of the first write
-set tcheck = 2490n
-meas tran rail_vddm find v(xmac.vddm) at=2490n
-meas tran rail_vddp find v(xmac.vddp) at=2490n
+set tcheck = 1740n
+meas tran rail_vddm find v(xmac.vddm) at=1740n
+meas tran rail_vddp find v(xmac.vddp) at=1740n
 .include "../netlists/macro_state.inc"
 
 * read data
-meas tran vdd_level find v(vdd) at=2490n
+meas tran vdd_level find v(vdd) at=1740n
 let half_rail = vdd_level / 2
 .include "macro_store_return_checks.inc"
 .endc

@@ -18,10 +18,10 @@ Rret     vret_src vret 10
 Vclk clk_src 0 pulse(0 {vdd} 0 2n 2n 123n 250n)
 Rclk clk_src clk 2k
 
-* reset released in sleep, SLEEP falls after edge 4
+* SLEEP held through reset, so the macro sleeps by edge 3; it falls after edge 6
 Vrst   rst_src   0 pwl(0 0 150n 0 152n {vdd})
 Rrst   rst_src   rst_n 2k
-Vsleep sleep_src 0 pwl(0 {vdd} 1005n {vdd} 1007n 0)
+Vsleep sleep_src 0 pwl(0 {vdd} 1505n {vdd} 1507n 0)
 Rsleep sleep_src sleep 2k
 
 * a write of 0 and a read of row 50 in every wake cycle, then reads
@@ -38,7 +38,7 @@ Vcol_m vddm vddmc 0
 Cdout0 dout0 0 10f
 Cready ready 0 10f
 
-* retained data, inverse checkerboard on the retention rail
+* data, inverse checkerboard
 .include "../netlists/slice_ic.inc"
 
 
@@ -50,9 +50,9 @@ set num_threads=1
 tran 20n 5000n
 
 * state at measurement start, before the header swap
-set tcheck = 1490n
-meas tran rail_vddm find v(vddm) at=1490n
-meas tran rail_vddp find v(vddp) at=1490n
+set tcheck = 1990n
+meas tran rail_vddm find v(vddm) at=1990n
+meas tran rail_vddp find v(vddp) at=1990n
 .include "../netlists/slice_state.inc"
 
 * half supply, for the edges below
@@ -62,7 +62,7 @@ set half_v = "$&half"
 
 * least array rail from sleep to READY
 meas tran ready_s when v(ready)=$half_v rise=1
-meas tran vddm_min_v min v(vddm) from=1000n to=3000n
+meas tran vddm_min_v min v(vddm) from=1990n to=3300n
 
 * rail switching to the first correct read; row 50 holds 1, so DOUT rises
 * only if no wake-time write went through

@@ -8,12 +8,14 @@
 .subckt readbuf RBL T0 T1 T2 OUT VDDP VSS
 
 * pull-up
-* Sized so the trip point sits near the middle of the RBL swing at mid code.
-Xpu    OUT RBL VDDP VDDP sg13_lv_pmos w=1.5u l=0.25u as=0.45p ad=0.45p ps=3.6u pd=3.6u
+* Sized so that the code range spans the midpoint of the RBL swing at tt.
+Xpu    OUT RBL VDDP VDDP sg13_lv_pmos w=3u l=0.25u as=0.9p ad=0.9p ps=6.6u pd=6.6u
 
 * base leg, always enabled
-Xbase  OUT  RBL  nbase VSS sg13_lv_nmos w=0.15u l=0.25u as=0.045p ad=0.045p ps=0.9u pd=0.9u
-Xbsw   nbase VDDP VSS  VSS sg13_lv_nmos w=0.15u l=0.25u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+* Minimum length is the weakest NMOS here, so code 0 sits highest and the
+* range widens to about 80 mV at tt.
+Xbase  OUT  RBL  nbase VSS sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+Xbsw   nbase VDDP VSS  VSS sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u pd=0.9u
 
 * trim legs, one for T0, two for T1, four for T2
 Xleg0  OUT RBL n0 VSS sg13_lv_nmos w=0.15u l=0.25u as=0.045p ad=0.045p ps=0.9u pd=0.9u

@@ -69,18 +69,21 @@ Xsb_n  STROBE sd3 VSS  VSS  sg13_lv_nmos w=1.5u l=0.18u as=0.45p  ad=0.45p  ps=3
 * midpoint reference
 * mid is reset to VDDP during precharge and follows half of the replica
 * bitline's fall through two equal capacitors, so at the strobe it sits at
-* the midpoint of the high and low levels. It draws no static current.
-Xmid_r mid  clkb VDDP VDDP sg13_lv_pmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u pd=1.2u
+* the midpoint of the high and low levels. Outside the search the reset
+* stays on, so the replica buffer's input rests at VDDP and the buffer draws
+* no current.
+Xcal_p calb CAL  VDDP VDDP sg13_lv_pmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u pd=1.2u
+Xcal_n calb CAL  VSS  VSS  sg13_lv_nmos w=0.3u  l=0.18u as=0.09p  ad=0.09p  ps=1.2u pd=1.2u
+Xmg_p1 mg1  CLK  VDDP VDDP sg13_lv_pmos w=0.6u  l=0.13u as=0.18p  ad=0.18p  ps=1.8u pd=1.8u
+Xmg_p2 mgate calb mg1 VDDP sg13_lv_pmos w=0.6u  l=0.13u as=0.18p  ad=0.18p  ps=1.8u pd=1.8u
+Xmg_n1 mgate CLK  VSS  VSS  sg13_lv_nmos w=0.3u  l=0.18u as=0.09p  ad=0.09p  ps=1.2u pd=1.2u
+Xmg_n2 mgate calb VSS  VSS  sg13_lv_nmos w=0.3u  l=0.18u as=0.09p  ad=0.09p  ps=1.2u pd=1.2u
+Xmid_r mid  mgate VDDP VDDP sg13_lv_pmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u pd=1.2u
 Xcm_hi VDDP mid  cap_cmim w=5u l=5u
 Xcm_lo mid  rbl  cap_cmim w=5u l=5u
 
-* replica buffer, powered only while CAL is high
-Xcal_i calb CAL  VDDP VDDP sg13_lv_pmos w=0.3u  l=0.13u as=0.09p  ad=0.09p  ps=1.2u pd=1.2u
-Xcal_n calb CAL  VSS  VSS  sg13_lv_nmos w=0.3u  l=0.18u as=0.09p  ad=0.09p  ps=1.2u pd=1.2u
-Xcal_s vcal calb VDDP VDDP sg13_lv_pmos w=2u    l=0.13u as=0.6p   ad=0.6p   ps=4.6u pd=4.6u
-Xbuf   mid T0 T1 T2 rbuf vcal VSS readbuf
-* Holds the compare input low while the buffer is unpowered.
-Xrb_cl rbuf calb VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+* replica buffer, the same cell as the columns'
+Xbuf   mid T0 T1 T2 rbuf VDDP VSS readbuf
 
 * compare flip-flop
 Xcmp   rbuf STROBE CMP VDDP VSS outlatch

@@ -34,14 +34,17 @@ module pistil_ctrl (
     state_t state;
 
     // Every output is a flop, so the header and trim pins never glitch.
+    // Reset leaves the periphery on and the array on VDD, so that the trim
+    // search starts on the first edge after release; SLEEP held through the
+    // release goes straight into the sleep entry instead.
     always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N) begin
-            state <= ASLEEP;
+            state <= HEADERS_ON;
             TRIM  <= RESET_CODE;
             CAL   <= 1'b0;
-            ACTB  <= 1'b1;
-            RETB  <= 1'b0;
-            PERB  <= 1'b1;
+            ACTB  <= 1'b0;
+            RETB  <= 1'b1;
+            PERB  <= 1'b0;
             READY <= 1'b0;
             SAT   <= 1'b0;
         end else if (SLEEP && state != ASLEEP && state != STOP_SEARCH && state != STOP_HEADERS) begin

@@ -43,19 +43,26 @@ def search(threshold):
     return trials, code, int(saturated)
 
 
-def wake_states(threshold):
-    """Pins after each of the seven wake edges."""
+def search_states(threshold):
+    """Pins after each of the five edges from the start of the search to READY."""
     trials, code, saturated = search(threshold)
     powered = dict(perb=0, actb=0, retb=1)
     return [
-        dict(perb=0, actb=1, retb=0, cal=0, ready=0, trim=RESET_CODE),
-        dict(powered, cal=0, ready=0, trim=RESET_CODE),
         dict(powered, cal=1, ready=0, trim=trials[0]),
         dict(powered, cal=1, ready=0, trim=trials[1]),
         dict(powered, cal=1, ready=0, trim=trials[2]),
         dict(powered, cal=1, ready=0, trim=code),
         dict(powered, cal=0, ready=1, trim=code, sat=saturated),
     ]
+
+
+def wake_states(threshold):
+    """Pins after each of the seven wake edges from sleep."""
+    powered = dict(perb=0, actb=0, retb=1)
+    return [
+        dict(perb=0, actb=1, retb=0, cal=0, ready=0, trim=RESET_CODE),
+        dict(powered, cal=0, ready=0, trim=RESET_CODE),
+    ] + search_states(threshold)
 
 
 # ------------------------------------------------------------------------------
@@ -150,7 +157,7 @@ def test_reset_state(case):
     *_, trace = case
     release = trace.first("rst_n", True)
     pins = trace.pins(1e-9)
-    assert (pins["perb"], pins["actb"], pins["retb"]) == (1, 1, 0)
+    assert (pins["perb"], pins["actb"], pins["retb"]) == (0, 0, 1)
     assert (pins["cal"], pins["ready"], pins["sat"], pins["trim"]) == (0, 0, 0, RESET_CODE)
     for name in ("t0", "t1", "t2", "cal", "actb", "retb", "perb", "ready", "sat"):
         moves = trace.crossings(name, True) + trace.crossings(name, False)
@@ -163,15 +170,25 @@ def test_ready_within_eight_cycles(case):
     edges = trace.crossings("clk", True)
     ready = trace.first("ready", True)
     cycles = sum(release < edge < ready for edge in edges)
-    assert cycles == 7
-    seventh = [edge for edge in edges if edge > release][6]
-    assert OUTPUT_DELAY < ready - seventh < OUTPUT_DELAY + 20e-9
+    assert cycles == 5
+    fifth = [edge for edge in edges if edge > release][4]
+    assert OUTPUT_DELAY < ready - fifth < OUTPUT_DELAY + 20e-9
+
+
+def test_search_after_reset(case):
+    threshold, *_, trace = case
+    release = trace.first("rst_n", True)
+    edges = [edge for edge in trace.crossings("clk", True) if edge > release]
+    for step, (edge, expected) in enumerate(zip(edges, search_states(threshold)), start=1):
+        pins = trace.settled(edge)
+        seen = {name: pins[name] for name in expected}
+        assert seen == expected, f"after search edge {step}"
 
 
 def test_wake_sequence(case):
     threshold, *_, trace = case
-    release = trace.first("rst_n", True)
-    edges = [edge for edge in trace.crossings("clk", True) if edge > release]
+    wake = trace.first("sleep", False, after=trace.first("sleep", True))
+    edges = [edge for edge in trace.crossings("clk", True) if edge > wake]
     for step, (edge, expected) in enumerate(zip(edges, wake_states(threshold)), start=1):
         pins = trace.settled(edge)
         seen = {name: pins[name] for name in expected}
@@ -187,14 +204,15 @@ def test_final_code(case):
 
 def test_header_order(case):
     *_, trace = case
-    perb_on = trace.first("perb", False)
-    actb_on = trace.first("actb", False)
-    retb_off = trace.first("retb", True)
+    sleep = trace.first("sleep", True)
+    wake = trace.first("sleep", False, after=sleep)
+    perb_on = trace.first("perb", False, after=wake)
+    actb_on = trace.first("actb", False, after=wake)
+    retb_off = trace.first("retb", True, after=wake)
     assert abs(actb_on - retb_off) < 10e-9
     assert 0.9 * PERIOD < actb_on - perb_on < 1.1 * PERIOD
 
     # sleep entry
-    sleep = trace.first("sleep", True)
     ready_off = trace.first("ready", False, after=sleep)
     actb_off = trace.first("actb", True, after=sleep)
     retb_on = trace.first("retb", False, after=sleep)

@@ -158,6 +158,22 @@ def column():
     write("netlists/rowload.sp", "\n".join(lines))
 
 
+def short_column(name="column4", rows=ROWS):
+    """Four real cells on a column of `rows` cells, for the read benches."""
+    ports = "RWL0 RWL1 RWL2 RWL3 WBL WBLB RBL VGC VDDM VNW VSS"
+    lines = [BANNER.format(name=f"{name}.sp", what=f"four real cells on a {rows}-cell column"), f".subckt {name} {ports}", ""]
+    lines.append("* cells in use, as xr<row>, with their write wordlines held low")
+    for row in range(4):
+        lines.append(f"Xr{row} VSS WBL WBLB RWL{row} RBL VGC VDDM VNW VSS bitcell")
+    lines += ["", f"* the other {rows - 4} cells as loads; half hold 1 and half 0 on each write bitline"]
+    lines += column_load("", "", rows - 4)[1:]
+    lines += ["", "* estimated wiring"]
+    for kind in ("WBL", "WBLB", "RBL", "VGC"):
+        lines.append(f"C{kind.lower()} {kind} VSS {rows * BITLINE_FF_PER_CELL:.3g}f")
+    lines += ["", f".ends {name}", ""]
+    write(f"netlists/{name}.sp", "\n".join(lines))
+
+
 # ------------------------------------------------------------------------------
 # Top levels
 # ------------------------------------------------------------------------------
@@ -256,7 +272,7 @@ def slice_():
 
 def cell_paths(top):
     if top == "column":
-        for row in range(ROWS):
+        for row in range(4):
             yield row, 0, f"xcol.xr{row}"
         return
     if top == "macro":
@@ -285,7 +301,7 @@ def state_files(top, bits):
     """.ic lines for every cell, .save lines for every storage pair, and the state check."""
     ic = [BANNER.format(name=f"{top}_ic.inc", what="cells start from the inverse checkerboard")]
     pairs = []
-    rail = "vdd" if top == "column" else "vret"  # the column bench runs active from the start
+    rail = "vdd"  # reset leaves the array on VDD
     for row, column, path in cell_paths(top):
         one = (row + column) % 2 == 0  # the checkerboard holds 0 where row + column is even
         ic.append(f".ic v({path}.q)={{{rail} * {int(one)}}} v({path}.qb)={{{rail} * {int(not one)}}}")
@@ -334,6 +350,8 @@ def main():
     tile16()
     array()
     column()
+    short_column()
+    short_column("column128", 128)
     macro()
     slice_()
     state_files("macro", COLUMNS)

@@ -115,14 +115,15 @@ def write_text(path, what, lines):
     (ROOT / path).write_text(BANNER.format(name=name, what=what) + "\n".join(lines) + "\n")
 
 
-# Reset is released before edge 1, READY rises at edge 8, and the first command
-# is driven after edge 9 with a cycle of margin.
-FIRST_COMMAND_CYCLE = 9
+# Reset is released before edge 1, the trim search runs on edges 1 to 4, READY
+# rises after edge 5, and the first command is driven after edge 6.
+FIRST_COMMAND_CYCLE = 6
 
 
-# Wake: SLEEP falls after edge 4 and is sampled at edge 5. Every cycle of the
-# wake asks for a write of 0 into row 50 (which holds 1) and a read of it.
-WAKE_SLEEP_FALL_CYCLE, WAKE_FIRST_COMMAND_CYCLE, WAKE_ROW = 4, 4, 50
+# Wake: SLEEP, held through reset, puts the macro to sleep by edge 3. SLEEP
+# falls after edge 6, and READY rises after edge 13. Every cycle of the wake
+# asks for a write of 0 into row 50 (which holds 1) and a read of it.
+WAKE_FIRST_COMMAND_CYCLE, WAKE_ROW = 6, 50
 
 
 def wake():
@@ -133,9 +134,9 @@ def wake():
     return len(program)
 
 
-# Sleep: after wake, row 50 (which holds 1) is read so that DOUT is high, and
-# SLEEP rises after edge 13.
-SLEEP_FIRST_COMMAND_CYCLE = 11
+# Sleep: after the start-up search, row 50 (which holds 1) is read so that
+# DOUT is high, and SLEEP rises after edge 8.
+SLEEP_FIRST_COMMAND_CYCLE = 6
 
 
 def sleep():
@@ -145,9 +146,9 @@ def sleep():
                + [f"* program of {len(program)} cycles from cycle {SLEEP_FIRST_COMMAND_CYCLE}"])
 
 
-# Power: alternating writes and reads on rows 48 to 55 after wake. The
-# measured window is the 16 cycles from edge 14 to edge 30.
-POWER_FIRST_COMMAND_CYCLE = 11
+# Power: alternating writes and reads on rows 48 to 55 after the start-up
+# search. The measured window is the 16 cycles from edge 9 to edge 25.
+POWER_FIRST_COMMAND_CYCLE = 6
 
 
 def power():
@@ -166,7 +167,7 @@ def power():
 
 # Access: rows 62 and 63 of every column are written with ones and zeros,
 # then read in turn, so every DOUT rises and falls once.
-ACCESS_FIRST_COMMAND_CYCLE = 9
+ACCESS_FIRST_COMMAND_CYCLE = 6
 
 
 def access():
