@@ -6,7 +6,6 @@
 .include "../netlists/macro.sp"
 .include "../netlists/array.sp"
 .include "../netlists/ctrl.sp"
-.include "../cells/tile16.sp"
 
 * supplies through their source resistance
 Vdd_src  vdd_src  0 {vdd}

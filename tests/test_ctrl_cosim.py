@@ -175,24 +175,24 @@ def test_ready_within_eight_cycles(case):
     assert OUTPUT_DELAY < ready - fifth < OUTPUT_DELAY + 20e-9
 
 
-def test_search_after_reset(case):
-    threshold, *_, trace = case
-    release = trace.first("rst_n", True)
-    edges = [edge for edge in trace.crossings("clk", True) if edge > release]
-    for step, (edge, expected) in enumerate(zip(edges, search_states(threshold)), start=1):
+def check_steps(trace, start, states, what):
+    """Pins settled after each rising clock edge from start, against states."""
+    edges = [edge for edge in trace.crossings("clk", True) if edge > start]
+    for step, (edge, expected) in enumerate(zip(edges, states), start=1):
         pins = trace.settled(edge)
         seen = {name: pins[name] for name in expected}
-        assert seen == expected, f"after search edge {step}"
+        assert seen == expected, f"after {what} edge {step}"
+
+
+def test_search_after_reset(case):
+    threshold, *_, trace = case
+    check_steps(trace, trace.first("rst_n", True), search_states(threshold), "search")
 
 
 def test_wake_sequence(case):
     threshold, *_, trace = case
     wake = trace.first("sleep", False, after=trace.first("sleep", True))
-    edges = [edge for edge in trace.crossings("clk", True) if edge > wake]
-    for step, (edge, expected) in enumerate(zip(edges, wake_states(threshold)), start=1):
-        pins = trace.settled(edge)
-        seen = {name: pins[name] for name in expected}
-        assert seen == expected, f"after wake edge {step}"
+    check_steps(trace, wake, wake_states(threshold), "wake")
 
 
 def test_final_code(case):

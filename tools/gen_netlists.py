@@ -14,7 +14,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 ROWS, COLUMNS, TILE_FIRST_ROW = 64, 16, 48
-FAR_COLUMN = COLUMNS - 1
+FAR_COLUMN, FAR_ROW = COLUMNS - 1, ROWS - 1
 
 # Estimated wiring, until the tile is drawn: a 3.0 um x 2.0 um cell and
 # 0.2 fF/um of Metal1/Metal2.
@@ -103,29 +103,35 @@ def row_load(row, columns):
 # ------------------------------------------------------------------------------
 
 def array():
+    """The far column and the far row as cells; every other cell as a load.
+
+    The 16 x 16 tile is not instantiated here until it is drawn: simulating its
+    256 cells as transistors would more than double the whole-circuit runs.
+    """
     ports = " ".join([names("WWL", ROWS), names("RWL", ROWS), names("WBL", COLUMNS), names("WBLB", COLUMNS),
                       names("RBL", COLUMNS), names("VGC", COLUMNS), "VDDM VNW VSS"])
     lines = [BANNER.format(name="array.sp", what="simulated 64 x 16 array"), f".subckt array {ports}", ""]
-    tile_ports = " ".join([names("WWL", 16, TILE_FIRST_ROW), names("RWL", 16, TILE_FIRST_ROW), names("WBL", 16),
-                           names("WBLB", 16), names("RBL", 16), names("VGC", 16), "VDDM VNW VSS"])
-    lines += ["* rows 48 to 63, every column", f"Xtile {tile_ports} tile16", ""]
-    lines.append(f"* rows 0 to 47 of the far column, as xc{FAR_COLUMN}r<row>")
-    for row in range(TILE_FIRST_ROW):
+    lines.append(f"* far column, every row, as xc{FAR_COLUMN}r<row>")
+    for row in range(ROWS):
         lines.append(f"Xc{FAR_COLUMN}r{row} WWL{row} WBL{FAR_COLUMN} WBLB{FAR_COLUMN} RWL{row} RBL{FAR_COLUMN} "
                      f"VGC{FAR_COLUMN} VDDM VNW VSS bitcell")
-    lines += ["", "* rows 0 to 47 of the other columns"]
+    lines += ["", f"* far row, the other columns, as xr{FAR_ROW}c<column>"]
     for column in range(FAR_COLUMN):
-        lines += column_load(f"c{column}", column, TILE_FIRST_ROW)
-    lines += ["", "* wordline loads of rows 0 to 47 beyond the far column"]
-    for row in range(TILE_FIRST_ROW):
+        lines.append(f"Xr{FAR_ROW}c{column} WWL{FAR_ROW} WBL{column} WBLB{column} RWL{FAR_ROW} RBL{column} "
+                     f"VGC{column} VDDM VNW VSS bitcell")
+    lines += ["", f"* rows 0 to {FAR_ROW - 1} of the other columns"]
+    for column in range(FAR_COLUMN):
+        lines += column_load(f"c{column}", column, ROWS - 1)
+    lines += ["", f"* wordline loads of rows 0 to {FAR_ROW - 1} beyond the far column"]
+    for row in range(FAR_ROW):
         lines += row_load(row, FAR_COLUMN)
-    lines += ["", "* estimated wiring of rows 0 to 47"]
-    for row in range(TILE_FIRST_ROW):
+    lines += ["", "* estimated wiring"]
+    for row in range(ROWS):
         for kind in ("WWL", "RWL"):
             lines.append(f"C{kind.lower()}{row} {kind}{row} VSS {COLUMNS * WORDLINE_FF_PER_CELL:.3g}f")
     for column in range(COLUMNS):
         for kind in ("WBL", "WBLB", "RBL", "VGC"):
-            lines.append(f"C{kind.lower()}{column} {kind}{column} VSS {TILE_FIRST_ROW * BITLINE_FF_PER_CELL:.3g}f")
+            lines.append(f"C{kind.lower()}{column} {kind}{column} VSS {ROWS * BITLINE_FF_PER_CELL:.3g}f")
     lines += ["", ".ends array", ""]
     write("netlists/array.sp", "\n".join(lines))
 
@@ -280,11 +286,9 @@ def cell_paths(top):
         return
     if top == "macro":
         for row in range(ROWS):
-            for column in range(COLUMNS):
-                if row >= TILE_FIRST_ROW:
-                    yield row, column, f"xmac.xarr.xtile.xr{row - TILE_FIRST_ROW}c{column}"
-                elif column == FAR_COLUMN:
-                    yield row, column, f"xmac.xarr.xc{FAR_COLUMN}r{row}"
+            yield row, FAR_COLUMN, f"xmac.xarr.xc{FAR_COLUMN}r{row}"
+        for column in range(FAR_COLUMN):
+            yield FAR_ROW, column, f"xmac.xarr.xr{FAR_ROW}c{column}"
     else:
         for row in range(ROWS):
             yield row, 0, f"xmac.xcol.xr{row}"

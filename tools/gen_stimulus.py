@@ -17,6 +17,11 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PERIOD_NS, SETUP_AFTER_EDGE_NS, EDGE_NS, CHECK_BEFORE_EDGE_NS = 250, 5, 2, 5
 TILE_ROWS = range(48, 64)
+
+
+def macro_cell(address, column):
+    """The macro benches simulate the far column and the far row as cells."""
+    return column == 15 or address == 63
 BANNER = """* ==============================================================================
 * {name} -- {what}
 * ==============================================================================
@@ -77,12 +82,17 @@ def sources(program, first_cycle, bits):
     return lines
 
 
-def checks(reads, first_cycle, bits, columns):
-    """Control lines that count wrong DOUT bits at the end of each read cycle."""
+def checks(reads, first_cycle, bits, columns, simulated=lambda address, column: True):
+    """Control lines that count wrong DOUT bits at the end of each read cycle.
+
+    Only bits whose cell is simulated as transistors are checked.
+    """
     lines = ["let bit_errors = 0", "let reads_checked = 0"]
     for index, address, word in reads:
         time = (first_cycle + index + 2) * PERIOD_NS - CHECK_BEFORE_EDGE_NS
         for bit, column in zip(range(bits), columns):
+            if not simulated(address, column):
+                continue
             expected = (word >> column) & 1
             lines += [
                 f"meas tran dout_level find v(dout{bit}) at={time}n",
@@ -106,7 +116,7 @@ def store_return(top, columns):
     write_text(f"benches/{top}_store_return_pins.inc", "store-and-return pin waveforms",
                sources(program, first, bits) + [f"* program of {len(program)} cycles from cycle {first}"])
     write_text(f"benches/{top}_store_return_checks.inc", "store-and-return read checks",
-               checks(reads, first, bits, columns))
+               checks(reads, first, bits, columns, macro_cell))
     return first, len(program)
 
 
@@ -178,7 +188,7 @@ def access():
                sources(program, ACCESS_FIRST_COMMAND_CYCLE, 16)
                + [f"* program of {len(program)} cycles from cycle {ACCESS_FIRST_COMMAND_CYCLE}"])
     write_text("benches/macro_access_checks.inc", "access read checks",
-               checks(reads, ACCESS_FIRST_COMMAND_CYCLE, 16, list(range(16))))
+               checks(reads, ACCESS_FIRST_COMMAND_CYCLE, 16, list(range(16)), macro_cell))
     return len(program)
 
 
