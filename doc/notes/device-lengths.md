@@ -71,3 +71,15 @@ The tables disagree with four of the current choices.
 The write access at 0.18 um closes the budget only together with a pull-up of 0.75 um (531.8 pA) or 1 um (520.6 pA).
 
 The longest length swept is 1 um, so the PMOS lengths given as 1 um are the end of the sweep and not a minimum of the leakage.
+
+## 4 Lengths kept in the first cut
+
+The cell keeps the pull-up at 0.5 um, the write access at 0.18 um and the read port at
+0.25 um. The table above takes the full rail across one write access device. In sleep the
+write bitlines float and settle between the cells that hold 1 and those that hold 0, so the
+access devices see much less than the rail: the sleep bench at ff_hot, with the inverse
+checkerboard in a full column, gives 215 pA a cell from VDDM (`signoff sim
+signoff/pistil.toml sleep --corner ff_hot`). The read port stays at 0.25 um for its 2.4 times
+larger current, which the 45 ns discharge budget needs at ss_cold. The header and periphery
+switch stay at 0.25 um because their drive sets the rail droop while the bitlines recharge;
+the sleep row is met with them at that length.
