@@ -12,7 +12,9 @@ the array between VDD and VRET, and a third switch turns the periphery rail off 
 
 This release is the first cut: every block is a transistor circuit at schematic level with
 estimated wiring, the control logic runs as SystemVerilog through ngspice's d_cosim, and no
-block is drawn yet.
+block is drawn yet. In the whole-circuit benches the far column (64 cells) and the far row
+(16 cells) are transistor cells and every other cell is a collapsed transistor load; the
+16 x 16 tile (`cells/tile16.sp`) joins the macro runs once it is drawn and extracted.
 
 ## 1 Block diagram
 
@@ -27,8 +29,9 @@ The diagram shows one column in full; the other fifteen repeat it.
   │ PERB, CMP    (periphery)    │
   ▼              │              │
  inlatch ─────── rowdec ─────── WWL, RWL ──► 64 x 16 bitcell array
- ADDR WEN DIN    (clamped low                rows 48-63 = tile16
-                 while ACTB is high)          │WBL/WBLB          │RBL
+ ADDR WEN DIN    (clamped low                far row and far column as cells,
+                 while ACTB is high)          the rest as loads; tile16 later
+                                              │WBL/WBLB          │RBL
                                             wdrv            precharge, column footer
                                                             readbuf ◄─ TRIM[2:0]
  replica (4 read ports, strobe, midpoint, readbuf, compare) ──► STROBE ─► outlatch
