@@ -36,14 +36,15 @@ will carry it.
        near 0.2 V.
      - serious
      - Gate-level interlock in ``header`` with a dead time of two inverters
-       a side, and 2.7 pF of decoupling on VDDM.
+       a side, and 2.7 pF of decoupling on VDDM. The wordline clamps follow
+       ACTB, so they hold until the array is on VDD.
      - ``wake`` prints ``vddm_min_v``, the least VDDM from sleep to READY.
    * - R3
      - Hold SNM of 85 mV with a sigma of 20 mV fails a corner with a
        probability of 31 to 52 %.
      - serious
-     - Pull-down 0.3 um x 0.13 um, pull-up 0.15 um x 0.5 um; nominal at
-       fs_hot near 97 mV with a sigma near 6 mV.
+     - Pull-down 0.3 um x 0.13 um, pull-up 0.15 um x 0.5 um; at fs_hot the
+       30 samples give 72 to 110 mV with a sigma of 8 mV.
      - ``retain``: 30 mismatch samples at all five corners.
    * - R4
      - ss_cold: the margin rests on an unsaturated swing and one replica
@@ -57,8 +58,10 @@ will carry it.
      - CI does not fit on two cores: 340 to 390 CPU minutes.
      - serious
      - Inverse merged with the march element (80 cycles). Load cells
-       collapsed. Each bench sets its minutes. Benches start from sleep
-       without an operating point.
+       collapsed; the whole-circuit array holds only the far row and the
+       far column as cells. Each bench sets its minutes. Reset leaves the
+       periphery on, so start-up needs five cycles. The measured cost is
+       still over the plan's budget (README, section 5).
      - The CPU table in the README, measured per bench, and the CI wall
        time.
    * - R6
@@ -81,7 +84,9 @@ will carry it.
      - Unwritten cells start metastable and take half the sleep limit.
      - serious
      - Every cell starts from ``.ic``. Every storage pair of cells and
-       flip-flops is checked at measurement start.
+       flip-flops is checked at measurement start. The check measures
+       separation only; a cell that a failed operating point flips passes
+       it (see the note on the transient-op fallback).
      - Every transistor bench fails if a pair is closer than 80 % of its
        rail when measurement starts (``*_state.inc``).
    * - R9
