@@ -15,6 +15,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 ROWS, COLUMNS, TILE_FIRST_ROW = 64, 16, 48
 FAR_COLUMN, FAR_ROW = COLUMNS - 1, ROWS - 1
+READ_CELLS = 4  # real cells in the read benches' short columns
 
 # Estimated wiring, until the tile is drawn: a 3.0 um x 2.0 um cell and
 # 0.2 fF/um of Metal1/Metal2.
@@ -165,14 +166,14 @@ def column():
 
 
 def short_column(name="column4", rows=ROWS):
-    """Four real cells on a column of `rows` cells, for the read benches."""
-    ports = "RWL0 RWL1 RWL2 RWL3 WBL WBLB RBL VGC VDDM VNW VSS"
+    """READ_CELLS real cells on a column of `rows` cells, for the read benches."""
+    ports = f"{names('RWL', READ_CELLS)} WBL WBLB RBL VGC VDDM VNW VSS"
     lines = [BANNER.format(name=f"{name}.sp", what=f"four real cells on a {rows}-cell column"), f".subckt {name} {ports}", ""]
     lines.append("* cells in use, as xr<row>, with their write wordlines held low")
-    for row in range(4):
+    for row in range(READ_CELLS):
         lines.append(f"Xr{row} VSS WBL WBLB RWL{row} RBL VGC VDDM VNW VSS bitcell")
-    lines += ["", f"* the other {rows - 4} cells as loads; half hold 1 and half 0 on each write bitline"]
-    lines += column_load("", "", rows - 4)[1:]
+    lines += ["", f"* the other {rows - READ_CELLS} cells as loads; half hold 1 and half 0 on each write bitline"]
+    lines += column_load("", "", rows - READ_CELLS)[1:]
     lines += ["", "* estimated wiring"]
     for kind in ("WBL", "WBLB", "RBL", "VGC"):
         lines.append(f"C{kind.lower()} {kind} VSS {rows * BITLINE_FF_PER_CELL:.3g}f")
@@ -281,7 +282,7 @@ def slice_():
 
 def cell_paths(top):
     if top == "column":
-        for row in range(4):
+        for row in range(READ_CELLS):
             yield row, 0, f"xcol.xr{row}"
         return
     if top == "macro":

@@ -14,6 +14,8 @@ rising edge.
 import pathlib
 import sys
 
+from gen_netlists import FAR_COLUMN, FAR_ROW
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PERIOD_NS, SETUP_AFTER_EDGE_NS, EDGE_NS, CHECK_BEFORE_EDGE_NS = 250, 5, 2, 5
 TILE_ROWS = range(48, 64)
@@ -21,7 +23,7 @@ TILE_ROWS = range(48, 64)
 
 def macro_cell(address, column):
     """The macro benches simulate the far column and the far row as cells."""
-    return column == 15 or address == 63
+    return column == FAR_COLUMN or address == FAR_ROW
 BANNER = """* ==============================================================================
 * {name} -- {what}
 * ==============================================================================
