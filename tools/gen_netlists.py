@@ -40,6 +40,18 @@ def names(stem, count, first=0):
     return " ".join(f"{stem}{index}" for index in range(first, first + count))
 
 
+def wordline_wiring(rows, cells):
+    """Estimated wire capacitance of both wordlines of each row, `cells` cells long."""
+    return [f"C{kind.lower()}{row} {kind}{row} VSS {cells * WORDLINE_FF_PER_CELL:.3g}f"
+            for row in rows for kind in ("WWL", "RWL")]
+
+
+def bitline_wiring(columns, cells):
+    """Estimated wire capacitance of the four vertical lines of each column, `cells` cells long."""
+    return [f"C{kind.lower()}{column} {kind}{column} VSS {cells * BITLINE_FF_PER_CELL:.3g}f"
+            for column in columns for kind in ("WBL", "WBLB", "RBL", "VGC")]
+
+
 def write(path, text):
     target = ROOT / path
     target.parent.mkdir(parents=True, exist_ok=True)
@@ -59,12 +71,8 @@ def tile16():
         for column in range(16):
             lines.append(f"Xr{row}c{column} WWL{row} WBL{column} WBLB{column} RWL{row} RBL{column} VGC{column} VDDM VNW VSS bitcell")
     lines += ["", "* estimated wiring, dropped once the tile is extracted"]
-    for row in range(16):
-        for kind in ("WWL", "RWL"):
-            lines.append(f"C{kind.lower()}{row} {kind}{row} VSS {16 * WORDLINE_FF_PER_CELL:.3g}f")
-    for column in range(16):
-        for kind in ("WBL", "WBLB", "RBL", "VGC"):
-            lines.append(f"C{kind.lower()}{column} {kind}{column} VSS {16 * BITLINE_FF_PER_CELL:.3g}f")
+    lines += wordline_wiring(range(16), 16)
+    lines += bitline_wiring(range(16), 16)
     lines += ["", ".ends tile16", ""]
     write("cells/tile16.sp", "\n".join(lines))
 
@@ -127,12 +135,8 @@ def array():
     for row in range(FAR_ROW):
         lines += row_load(row, FAR_COLUMN)
     lines += ["", "* estimated wiring"]
-    for row in range(ROWS):
-        for kind in ("WWL", "RWL"):
-            lines.append(f"C{kind.lower()}{row} {kind}{row} VSS {COLUMNS * WORDLINE_FF_PER_CELL:.3g}f")
-    for column in range(COLUMNS):
-        for kind in ("WBL", "WBLB", "RBL", "VGC"):
-            lines.append(f"C{kind.lower()}{column} {kind}{column} VSS {ROWS * BITLINE_FF_PER_CELL:.3g}f")
+    lines += wordline_wiring(range(ROWS), COLUMNS)
+    lines += bitline_wiring(range(COLUMNS), ROWS)
     lines += ["", ".ends array", ""]
     write("netlists/array.sp", "\n".join(lines))
 
@@ -148,8 +152,7 @@ def column():
     for row in range(ROWS):
         lines.append(f"Xr{row} WWL{row} WBL WBLB RWL{row} RBL VGC VDDM VNW VSS bitcell")
     lines += ["", "* estimated wiring"]
-    for kind in ("WBL", "WBLB", "RBL", "VGC"):
-        lines.append(f"C{kind.lower()} {kind} VSS {ROWS * BITLINE_FF_PER_CELL:.3g}f")
+    lines += bitline_wiring([""], ROWS)
     lines += ["", ".ends column", ""]
     write("netlists/column.sp", "\n".join(lines))
 
@@ -158,9 +161,7 @@ def column():
     for row in range(ROWS):
         lines += row_load(row, FAR_COLUMN)
     lines += ["", "* estimated wiring"]
-    for row in range(ROWS):
-        for kind in ("WWL", "RWL"):
-            lines.append(f"C{kind.lower()}{row} {kind}{row} VSS {COLUMNS * WORDLINE_FF_PER_CELL:.3g}f")
+    lines += wordline_wiring(range(ROWS), COLUMNS)
     lines += ["", ".ends rowload", ""]
     write("netlists/rowload.sp", "\n".join(lines))
 
@@ -175,8 +176,7 @@ def short_column(name="column4", rows=ROWS):
     lines += ["", f"* the other {rows - READ_CELLS} cells as loads; half hold 1 and half 0 on each write bitline"]
     lines += column_load("", "", rows - READ_CELLS)[1:]
     lines += ["", "* estimated wiring"]
-    for kind in ("WBL", "WBLB", "RBL", "VGC"):
-        lines.append(f"C{kind.lower()} {kind} VSS {rows * BITLINE_FF_PER_CELL:.3g}f")
+    lines += bitline_wiring([""], rows)
     lines += ["", f".ends {name}", ""]
     write(f"netlists/{name}.sp", "\n".join(lines))
 
