@@ -61,7 +61,7 @@ Cready  ready  0 10f
 
 .control
 set num_threads=1
-tran 20n 21750n
+tran 20n 17750n
 
 * start-up
 meas tran trim_saturated find v(xmac.sat) at=1700n

@@ -5,7 +5,7 @@
 * Devices use L=0.18u, except the output pull-down. NMOS at 0.13u carry less
 * than half the current at 0.55 V, and longer ones leak more.
 
-.subckt inlatch D CLK Q VDDP VSS
+.subckt inlatch D CLK SET Q VDDP VSS
 
 * local clock
 * pull-ups doubled so ck trails CLK by 3 ns at ss, inside the hold limit
@@ -40,5 +40,11 @@ Xsfn1  sfn  s    VSS  VSS  sg13_lv_nmos w=0.15u l=0.18u as=0.045p ad=0.045p ps=0
 * 10 fF to half supply within 10 ns of CLK at ss, either edge
 Xqp    Q    sb   VDDP VDDP sg13_lv_pmos w=0.6u  l=0.18u as=0.18p  ad=0.18p  ps=1.8u pd=1.8u
 Xqn    Q    sb   VSS  VSS  sg13_lv_nmos w=0.3u  l=0.25u as=0.09p  ad=0.09p  ps=1.2u pd=1.2u
+
+* asynchronous set
+* Driven from the VDD domain while VDDP may still be ramping, so each device
+* overpowers the master inverter and the slave pass gate at any VDDP.
+Xsetm  mb   SET  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u as=0.18p  ad=0.18p  ps=1.8u pd=1.8u
+Xsets  sb   SET  VSS  VSS  sg13_lv_nmos w=0.6u  l=0.13u as=0.18p  ad=0.18p  ps=1.8u pd=1.8u
 
 .ends

@@ -13,6 +13,7 @@ module pistil_ctrl (
     output logic       RETB,
     output logic       PERB,
     output logic       READY,
+    output logic       OUTEN,
     output logic       SAT
 );
 
@@ -118,6 +119,16 @@ module pistil_ctrl (
                 default: state <= ASLEEP;
 
             endcase
+        end
+    end
+
+    // DOUT stays enabled one edge past READY, so a read taken on the edge
+    // where SLEEP is sampled still delivers its word.
+    always_ff @(posedge CLK or negedge RST_N) begin
+        if (!RST_N) begin
+            OUTEN <= 1'b0;
+        end else begin
+            OUTEN <= READY;
         end
     end
 

@@ -10,11 +10,11 @@
 // change arrives one delay after time zero. ctrl.sp undoes the inversion.
 module pistil_ctrl_cosim (
     input  logic [3:0] din,
-    output logic [8:0] dout
+    output logic [9:0] dout
 );
 
     logic [2:0] trim;
-    logic       cal, actb, retb, perb, ready, sat;
+    logic       cal, actb, retb, perb, ready, outen, sat;
 
     pistil_ctrl control (
         .CLK   (din[0]),
@@ -27,9 +27,10 @@ module pistil_ctrl_cosim (
         .RETB  (retb),
         .PERB  (perb),
         .READY (ready),
+        .OUTEN (outen),
         .SAT   (sat)
     );
 
-    assign dout = {sat, ready, perb, ~retb, actb, cal, ~trim[2], trim[1:0]};
+    assign dout = {outen, sat, ready, perb, ~retb, actb, cal, ~trim[2], trim[1:0]};
 
 endmodule

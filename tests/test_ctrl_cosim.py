@@ -21,7 +21,7 @@ PERIOD = 250e-9
 OUTPUT_DELAY = 22e-9
 RESET_CODE = 0b100
 SIGNALS = ["clk", "rst_n", "sleep", "cmp", "t0", "t1", "t2",
-           "cal", "actb", "retb", "perb", "ready", "sat"]
+           "cal", "actb", "retb", "perb", "ready", "outen", "sat"]
 INCLUDE = re.compile(r'^(\.include\s+")([^"]+)(")', re.IGNORECASE | re.MULTILINE)
 
 
@@ -159,7 +159,8 @@ def test_reset_state(case):
     pins = trace.pins(1e-9)
     assert (pins["perb"], pins["actb"], pins["retb"]) == (0, 0, 1)
     assert (pins["cal"], pins["ready"], pins["sat"], pins["trim"]) == (0, 0, 0, RESET_CODE)
-    for name in ("t0", "t1", "t2", "cal", "actb", "retb", "perb", "ready", "sat"):
+    assert pins["outen"] == 0
+    for name in ("t0", "t1", "t2", "cal", "actb", "retb", "perb", "ready", "outen", "sat"):
         moves = trace.crossings(name, True) + trace.crossings(name, False)
         assert min(moves, default=np.inf) > release, f"{name} moves during reset"
 
@@ -233,3 +234,15 @@ def test_second_wake(case):
     assert trace.first("perb", False, after=wake) < trace.first("actb", False, after=wake)
     pins = trace.pins(ready + 20e-9)
     assert (pins["trim"], pins["sat"]) == (code, saturated)
+
+
+def test_output_enable_trails_ready(case):
+    *_, trace = case
+    edges = trace.crossings("clk", True)
+    for rising in (True, False):
+        for ready in trace.crossings("ready", rising):
+            edge = max(edge for edge in edges if edge < ready)
+            following = min(edge for edge in edges if edge > ready)
+            outen = trace.first("outen", rising, after=ready)
+            assert following + OUTPUT_DELAY - 5e-9 < outen < following + OUTPUT_DELAY + 20e-9, \
+                f"OUTEN {'rises' if rising else 'falls'} {1e9 * (outen - edge):.0f} ns after the edge of READY"

@@ -189,7 +189,7 @@ def periphery(bits, column_rail="VDDP"):
     """Control, header, clocking, input latches, decoder and the column periphery."""
     lines = [
         "* control logic, co-simulated",
-        "Xctrl CLK RST_N SLEEP cmp_iso trim0 trim1 trim2 cal actb retb perb READY sat VDD VSS ctrl",
+        "Xctrl CLK RST_N SLEEP cmp_iso trim0 trim1 trim2 cal actb retb perb READY outen sat VDD VSS ctrl",
         "",
         "* header pair and periphery switch",
         "Xhdr actb retb perb VDD VRET VDDM VDDP VSS header",
@@ -197,6 +197,7 @@ def periphery(bits, column_rail="VDDP"):
         "* always-on helpers",
         "Xon_i   on      perb    VDD  VSS sg13g2_inv_1",
         "Xrdy_i  readyb  READY   VDD  VSS sg13g2_inv_1",
+        "Xoe_i   outenb  outen   VDD  VSS sg13g2_inv_1",
         "",
         "* clock buffer",
         "Xclk_b  clki    CLK     VDDP VSS sg13g2_buf_2",
@@ -205,16 +206,21 @@ def periphery(bits, column_rail="VDDP"):
         "* input latches",
     ]
     for bit in range(6):
-        lines.append(f"Xin_a{bit} A{bit} clki a{bit}q VDDP VSS inlatch")
-    lines.append("Xin_wen WEN clki wenq VDDP VSS inlatch")
+        lines.append(f"Xin_a{bit} A{bit} clki VSS a{bit}q VDDP VSS inlatch")
+    lines.append("Xin_wen WEN clki VSS wenq VDDP VSS inlatch")
     for bit in range(bits):
-        lines.append(f"Xin_d{bit} DIN{bit} clki d{bit}q VDDP VSS inlatch")
+        lines.append(f"Xin_d{bit} DIN{bit} clki VSS d{bit}q VDDP VSS inlatch")
     lines += [
         "",
-        "* row enables, gated by READY",
+        "* captured READY, as its complement",
+        "* Set from ACTB, because the latch loses its state with VDDP in sleep and",
+        "* must hold no enable until the array is on VDD and READY is captured.",
+        "Xin_rdy readyb clki actb idle VDDP VSS inlatch",
+        "",
+        "* row enables, gated by the captured READY",
         "Xwen_i  wenqb   wenq    VDDP VSS sg13g2_inv_1",
-        "Xre_g   re      wenq    readyb VDDP VSS sg13g2_nor2_1",
-        "Xwe_g   we      wenqb   readyb VDDP VSS sg13g2_nor2_1",
+        "Xre_g   re      wenq    idle VDDP VSS sg13g2_nor2_1",
+        "Xwe_g   we      wenqb   idle VDDP VSS sg13g2_nor2_1",
         "",
         "* read clock: low only in the second half of a read or trim cycle",
         "Xen_n   enb     re      cal  VDDP VSS sg13g2_nor2_1",
@@ -244,8 +250,8 @@ def periphery(bits, column_rail="VDDP"):
             f"Xrb{bit} rbl{bit} trim0 trim1 trim2 rout{bit} {rail} VSS readbuf",
             f"Xol{bit} rout{bit} strobe q{bit} {rail} VSS outlatch",
             f"Xwd{bit} d{bit}q we wbl{bit} wblb{bit} {rail} VSS wdrv",
-            f"* DOUT isolation, low while READY is low",
-            f"Xdo{bit} DOUT{bit} q{bit} readyb VDD VSS sg13g2_nor2_1",
+            "* DOUT isolation, low while OUTEN is low",
+            f"Xdo{bit} DOUT{bit} q{bit} outenb VDD VSS sg13g2_nor2_1",
             "",
         ]
     return lines
@@ -305,49 +311,70 @@ def node(path, name):
     return f"{path}.{name}"
 
 
-def state_files(top, bits):
-    """.ic lines for every cell, .save lines for every storage pair, and the state check."""
-    ic = [BANNER.format(name=f"{top}_ic.inc", what="cells start from the inverse checkerboard")]
+def flip_flops(top, bits):
+    """(path, true node, false node, value at t = 0) of every flip-flop of a top level.
+
+    At t = 0 the clock is low and every pin is low, so the data latches hold
+    0 with their masters following D, and the captured READY holds 'not
+    ready'. The output flip-flops and the compare hold 0.
+    """
+    if top == "column":
+        return [("xol", "m", "mb", 0), ("xol", "..q", "sb", 0),
+                ("xrep.xcmp", "m", "mb", 0), ("xrep.xcmp", "=cmp", "sb", 0)]
     pairs = []
+    latches = [(f"in_a{bit}", 0) for bit in range(6)] + [("in_wen", 0)]
+    latches += [(f"in_d{bit}", 0) for bit in range(bits)] + [("in_rdy", 1)]
+    for name, value in latches:
+        pairs += [(f"xmac.x{name}", "m", "mb", value), (f"xmac.x{name}", "s", "sb", value)]
+    # The output flip-flop's true slave node is its port Q, so it goes by the
+    # net outside.
+    for bit in range(bits):
+        pairs += [(f"xmac.xol{bit}", "m", "mb", 0), (f"xmac.xol{bit}", f"..q{bit}", "sb", 0)]
+    pairs += [("xmac.xrep.xcmp", "m", "mb", 0), ("xmac.xrep.xcmp", "=xmac.cmp", "sb", 0)]
+    return pairs
+
+
+def state_files(top, bits):
+    """.ic lines for every cell and flip-flop, .save lines for every storage pair, and the state check.
+
+    A cell must hold the value it was set to at measurement start, because no
+    bench writes before it. A flip-flop has been clocked by then and must only
+    be fully set; what it holds is checked by the bench's reads and writes.
+    """
+    ic = [BANNER.format(name=f"{top}_ic.inc", what="cells start from the inverse checkerboard")]
+    cells, latches = [], flip_flops(top, bits)
     rail = "vdd"  # reset leaves the array on VDD
     for row, column, path in cell_paths(top):
         one = (row + column) % 2 == 0  # the checkerboard holds 0 where row + column is even
         ic.append(f".ic v({path}.q)={{{rail} * {int(one)}}} v({path}.qb)={{{rail} * {int(not one)}}}")
-        pairs.append((path, "q", "qb", "vddm"))
-    if top == "column":
-        pairs += [("xol", "m", "mb", "vddp"), ("xol", "..q", "sb", "vddp"), ("xrep.xcmp", "m", "mb", "vddp"),
-                  ("xrep.xcmp", "=cmp", "sb", "vddp")]
-        ic += [".ic v(xol.m)=0 v(xol.mb)={vdd} v(q)=0 v(xol.sb)={vdd}",
-               ".ic v(xrep.xcmp.m)=0 v(xrep.xcmp.mb)={vdd} v(cmp)=0 v(xrep.xcmp.sb)={vdd}"]
-        bits = 0
-    for name in [*(f"in_a{bit}" for bit in range(6)), "in_wen", *(f"in_d{bit}" for bit in range(bits))] * (top != "column"):
-        pairs += [(f"xmac.x{name}", "m", "mb", "vddp"), (f"xmac.x{name}", "s", "sb", "vddp")]
-    # The output flip-flop's true slave node is its port Q, so it goes by the
-    # net outside.
-    for bit in range(bits):
-        pairs += [(f"xmac.xol{bit}", "m", "mb", "vddp"), (f"xmac.xol{bit}", f"..q{bit}", "sb", "vddp")]
-    if top != "column":
-        pairs += [("xmac.xrep.xcmp", "m", "mb", "vddp"), ("xmac.xrep.xcmp", "=xmac.cmp", "sb", "vddp")]
+        cells.append((path, "q", "qb", int(one)))
+    for path, true, false, value in latches:
+        ic.append(f".ic v({node(path, true)})={{vdd * {value}}} v({node(path, false)})={{vdd * {1 - value}}}")
     write(f"netlists/{top}_ic.inc", "\n".join(ic) + "\n")
 
     save = [BANNER.format(name=f"{top}_save.inc", what="storage pairs kept for the state check")]
-    save += [f".save v({node(path, true)}) v({node(path, false)})" for path, true, false, _ in pairs]
+    save += [f".save v({node(path, true)}) v({node(path, false)})" for path, true, false, _ in cells + latches]
     write(f"netlists/{top}_save.inc", "\n".join(save) + "\n")
 
     # Control lines: the bench sets tcheck (seconds) and the vectors rail_vddm and
     # rail_vddp before including this, and reads state_worst_pct after it.
     check = [BANNER.format(name=f"{top}_state.inc", what="storage pairs at measurement start"),
              "let state_worst = 1"]
-    for path, true, false, rail in pairs:
+    pairs = [(path, true, false, "vddm", value) for path, true, false, value in cells]
+    pairs += [(path, true, false, "vddp", None) for path, true, false, _ in latches]
+    for path, true, false, rail, value in pairs:
+        apart = {None: "abs(state_true - state_false)", 1: "(state_true - state_false)",
+                 0: "(state_false - state_true)"}[value]
+        what = "is not set" if value is None else f"does not hold {value}"
         check += [
             f"meas tran state_true find v({node(path, true)}) at=$tcheck",
             f"meas tran state_false find v({node(path, false)}) at=$tcheck",
-            f"let state_separation = abs(state_true - state_false) / rail_{rail}",
+            f"let state_separation = {apart} / rail_{rail}",
             "if state_separation < state_worst",
             "  let state_worst = state_separation",
             "end",
             "if state_separation < 0.8",
-            f"  echo \"Error: storage pair {node(path, true)}/{node(path, false)} is not set at measurement start\"",
+            f"  echo \"Error: storage pair {node(path, true)}/{node(path, false)} {what} at measurement start\"",
             "end",
         ]
     check += ["let state_worst_pct = 100 * state_worst", "print state_worst_pct"]

@@ -39,7 +39,6 @@ def checkerboard(address, bits=16):
 def store_return_program():
     inverse = lambda address: checkerboard(address) ^ 0xFFFF
     program = [("write", address, checkerboard(address)) for address in TILE_ROWS]
-    program += [("read", address) for address in TILE_ROWS]
     for address in TILE_ROWS:
         program += [("read", address), ("write", address, inverse(address))]
     program += [("read", address) for address in TILE_ROWS]
@@ -87,25 +86,57 @@ def sources(program, first_cycle, bits):
 def checks(reads, first_cycle, bits, columns, simulated=lambda address, column: True):
     """Control lines that count wrong DOUT bits at the end of each read cycle.
 
-    Only bits whose cell is simulated as transistors are checked.
+    Each read is a row of four vectors: the check time, the row, the expected
+    DOUT word and the mask of DOUT bits whose cell is simulated as transistors.
+    A loop in the deck checks every masked bit. The level is reset before each
+    measure, so a measure that fails counts as an error instead of keeping the
+    level of the bit before.
     """
-    lines = ["let bit_errors = 0", "let reads_checked = 0"]
+    times, rows, words, masks = [], [], [], []
     for index, address, word in reads:
-        time = (first_cycle + index + 2) * PERIOD_NS - CHECK_BEFORE_EDGE_NS
-        for bit, column in zip(range(bits), columns):
-            if not simulated(address, column):
-                continue
-            expected = (word >> column) & 1
-            lines += [
-                f"meas tran dout_level find v(dout{bit}) at={time}n",
-                f"if {'dout_level < half_rail' if expected else 'dout_level > half_rail'}",
-                "  let bit_errors = bit_errors + 1",
-                f"  echo \"read of row {address} bit {column} at {time} ns: expected {expected}\"",
-                "end",
-                "let reads_checked = reads_checked + 1",
-            ]
-    lines += ["print bit_errors", "print reads_checked"]
-    return lines
+        times.append((first_cycle + index + 2) * PERIOD_NS - CHECK_BEFORE_EDGE_NS)
+        rows.append(address)
+        words.append(sum(((word >> column) & 1) << bit for bit, column in enumerate(columns)))
+        masks.append(sum(simulated(address, column) << bit for bit, column in enumerate(columns)))
+
+    def vector(name, values, suffix=""):
+        return f"compose {name} values " + " ".join(f"{value}{suffix}" for value in values)
+
+    return [
+        vector("check_times", times, "e-9"),
+        vector("check_rows", rows),
+        vector("check_words", words),
+        vector("check_masks", masks),
+        "let bit_errors = 0",
+        "let reads_checked = 0",
+        "let read = 0",
+        "while read < length(check_times)",
+        "  let check_time = check_times[read]",
+        "  let word = check_words[read]",
+        "  let mask = check_masks[read]",
+        "  let row = check_rows[read]",
+        f"  foreach bit {' '.join(str(bit) for bit in range(bits))}",
+        "    if floor(mask / 2^$bit) % 2 > 0.5",
+        "      let expected = floor(word / 2^$bit) % 2",
+        "      let dout_level = -1",
+        "      meas tran dout_level find v(dout$bit) at=$&check_time",
+        "      if dout_level < 0",
+        "        let bit_errors = bit_errors + 1",
+        "        echo \"Error: no DOUT$bit level at $&check_time s\"",
+        "      else",
+        "        if (expected > 0.5 & dout_level < half_rail) | (expected < 0.5 & dout_level > half_rail)",
+        "          let bit_errors = bit_errors + 1",
+        "          echo \"read of row $&row DOUT$bit at $&check_time s: expected $&expected\"",
+        "        end",
+        "      end",
+        "      let reads_checked = reads_checked + 1",
+        "    end",
+        "  end",
+        "  let read = read + 1",
+        "end",
+        "print bit_errors",
+        "print reads_checked",
+    ]
 
 
 def store_return(top, columns):

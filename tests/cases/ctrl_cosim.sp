@@ -29,7 +29,7 @@ Bcmp cmp_raw 0 V = (4*(v(t2) > vdd/2) + 2*(v(t1) > vdd/2) + (v(t0) > vdd/2) < th
 Rcmp cmp_raw cmp 1k
 Ccmp cmp     0   1p
 
-Xctrl clk rst_n sleep cmp t0 t1 t2 cal actb retb perb ready sat vdd vss ctrl
+Xctrl clk rst_n sleep cmp t0 t1 t2 cal actb retb perb ready outen sat vdd vss ctrl
 
 * pin loads
 Ct0    t0    0 10f
@@ -40,14 +40,15 @@ Cactb  actb  0 10f
 Cretb  retb  0 10f
 Cperb  perb  0 10f
 Cready ready 0 10f
+Couten outen 0 10f
 Csat   sat   0 10f
 
 .control
 set num_threads=1
-save clk rst_n sleep cmp t0 t1 t2 cal actb retb perb ready sat
+save clk rst_n sleep cmp t0 t1 t2 cal actb retb perb ready outen sat
 tran 0.5n 5300n
 linearize
-wrdata ctrl_cosim.txt clk rst_n sleep cmp t0 t1 t2 cal actb retb perb ready sat
+wrdata ctrl_cosim.txt clk rst_n sleep cmp t0 t1 t2 cal actb retb perb ready outen sat
 .endc
 
 .end
