@@ -2,109 +2,62 @@
 * ==============================================================================
 * read_margin.sp -- column, replica and read buffer around the trim
 * ==============================================================================
-* The trim search runs here in the control block, as the control logic runs
-* it: three trial codes from the MSB, each one cycle of the replica with the
-* compare flip-flop read at the end. The row decoder is not simulated. Each
-* read wordline is driven by kit gates with the decoder's depth from the
-* clock (two inverters and a NOR2), so the wordline rises no later than in
-* the macro.
 
 .include "../netlists/column4.sp"
 
-* supplies through their source resistance
-Vdd_src vdd_src 0 {vdd}
-Rdd     vdd_src vdd 1
-
-* clock, 4 MHz, rising edges at k * 250 ns
-Vclk clk_src 0 pulse(0 {vdd} 0 2n 2n 123n 250n)
-Rclk clk_src clk 2k
-
-* read clock and precharge, as in the macro with a read in every cycle
-Xclk_b clki clk  vdd 0 sg13g2_buf_2
-Xclk_i clkb clki vdd 0 sg13g2_inv_1
-Xrclk  rclk clkb en vdd 0 sg13g2_nand2_1
-Xpre_b preb rclk vdd 0 sg13g2_inv_4
-Ven    en   0 {vdd}
-
-* trim code, driven as the control logic drives it, through kit inverters
-Vt0 t0_b 0 {vdd}
-Vt1 t1_b 0 {vdd}
-Vt2 t2_b 0 0
-Xt0 trim0 t0_b vdd 0 sg13g2_inv_1
-Xt1 trim1 t1_b vdd 0 sg13g2_inv_1
-Xt2 trim2 t2_b vdd 0 sg13g2_inv_1
-Vcal cal_b 0 0
-Xcal cal cal_b vdd 0 sg13g2_inv_1
-
-* row selection, low for the row read in each cycle
-* Rows 0 and 2 hold 1, rows 1 and 3 hold 0; one row a cycle from cycle 1.
-Vsel0 sel0 0 pwl(0 {vdd} 255n {vdd} 257n 0 505n 0 507n {vdd})
-Vsel1 sel1 0 pwl(0 {vdd} 505n {vdd} 507n 0 755n 0 757n {vdd})
-Vsel2 sel2 0 pwl(0 {vdd} 755n {vdd} 757n 0 1005n 0 1007n {vdd})
-Vsel3 sel3 0 pwl(0 {vdd} 1005n {vdd} 1007n 0 1255n 0 1257n {vdd})
-
-* wordline drivers, the decoder's depth from the clock
-Xwd_a clk_a clki vdd 0 sg13g2_inv_1
-Xwd_b clk_b clk_a vdd 0 sg13g2_inv_2
-Xrw0 rwl0 clk_b sel0 vdd 0 sg13g2_nor2_2
-Xrw1 rwl1 clk_b sel1 vdd 0 sg13g2_nor2_2
-Xrw2 rwl2 clk_b sel2 vdd 0 sg13g2_nor2_2
-Xrw3 rwl3 clk_b sel3 vdd 0 sg13g2_nor2_2
-
-* wordline loads of the other fifteen columns and their wiring
-Xl0 0 rwl0 0 0 sg13_lv_nmos w=15u l=0.25u as=4.5p ad=4.5p ps=39u pd=39u
-Xl1 0 rwl1 0 0 sg13_lv_nmos w=15u l=0.25u as=4.5p ad=4.5p ps=39u pd=39u
-Xl2 0 rwl2 0 0 sg13_lv_nmos w=15u l=0.25u as=4.5p ad=4.5p ps=39u pd=39u
-Xl3 0 rwl3 0 0 sg13_lv_nmos w=15u l=0.25u as=4.5p ad=4.5p ps=39u pd=39u
-Cl0 rwl0 0 9.6f
-Cl1 rwl1 0 9.6f
-Cl2 rwl2 0 9.6f
-Cl3 rwl3 0 9.6f
-
 * one column: four real cells, the other sixty as loads
 Xcol rwl0 rwl1 rwl2 rwl3 wbl wblb rbl vgc vdd vdd 0 column4
-Xwbl wbl  0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-Xwbb wblb 0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 
-* read path
-Xpre preb vdd rbl vgc vdd 0 precharge
-Xrb  rbl trim0 trim1 trim2 rout vdd 0 readbuf
-Xol  rout strobe q vdd 0 outlatch
-Xrep cal rclk trim0 trim1 trim2 strobe cmp vdd 0 replica
-Cq   q 0 5f
+.include "read_column.inc"
 
-* every cell of the column, inverse checkerboard
-.include "../netlists/column_ic.inc"
+* trip point switch
+* Open in every transient. Closed, it forces RBL from a swept source, so the
+* DC sweep gives the threshold of this sample's own buffer.
+Rforce rbl rbl_force 1e15
+Vforce rbl_force 0 0
 
-.csparam supply = {vdd}
+.csparam supply      = {vdd}
 .csparam half_supply = {vdd/2}
-
-.save v(clk) v(vdd) v(rbl) v(rout) v(strobe) v(cmp) v(q) v(xrep.mid) v(xrep.rbl)
-.include "../netlists/column_save.inc"
 
 .control
 set num_threads=1
 
-* trim search, MSB first, with CAL high
+* no transient operating point
+* It does not hold the .ic values, so a cell can start flipped. An operating
+* point that fails must stop the run instead.
+optran 1 1 1 0 10u 0
+
+set supply_volts = "$&supply"
+set half_volts   = "$&half_supply"
+
+* ------------------------------------------------------------------------------
+* Trim search
+* ------------------------------------------------------------------------------
+* As the control logic runs it: three trial codes from the MSB, each one cycle
+* of the replica with CAL high and the compare flip-flop read at its end.
+
 alter vcal dc = 0
 set code = 0
 foreach weight 4 2 1
   let trial = $code + $weight
   set trial_s = "$&trial"
-  alter vt2 dc = $&supply
-  alter vt1 dc = $&supply
-  alter vt0 dc = $&supply
-  if trial >= 4
-    alter vt2 dc = 0
-  end
-  if trial % 4 >= 2
-    alter vt1 dc = 0
-  end
-  if trial % 2 >= 1
-    alter vt0 dc = 0
-  end
+  let level2 = supply * (1 - floor(trial / 4))
+  let level1 = supply * (1 - floor((trial % 4) / 2))
+  let level0 = supply * (1 - (trial % 2))
+  alter vt2 dc = $&level2
+  alter vt1 dc = $&level1
+  alter vt0 dc = $&level0
   tran 5n 250n
+
+  meas tran search_strobe_s when v(strobe)=$half_volts rise=1 td=125n
+  meas tran reference find v(xrep.mid) when v(strobe)=$half_volts rise=1 td=125n
   meas tran cmp_level find v(cmp) at=245n
+  let reference_mv = 1000 * reference
+  echo "search at code $trial_s"
+  print reference_mv
+  if search_strobe_s > 245n
+    echo "Error: the compare flip-flop closes after it is read at code $trial_s"
+  end
   if cmp_level > half_supply
     set code = $trial_s
   end
@@ -112,78 +65,104 @@ end
 let trim_code = $code
 print trim_code
 
-* reads at a code: rows 0 to 3 in cycles 1 to 4, rows 0 and 2 hold 1
-* Pass 1 applies the code of the search, pass 0 the reset code.
-alter vcal dc = $&supply
-foreach pass 1 0
-  if $pass = 0
-    set code = 4
-  end
-  let applied = $code
-  alter vt2 dc = $&supply
-  alter vt1 dc = $&supply
-  alter vt0 dc = $&supply
-  if applied >= 4
-    alter vt2 dc = 0
-  end
-  if applied % 4 >= 2
-    alter vt1 dc = 0
-  end
-  if applied % 2 >= 1
-    alter vt0 dc = 0
-  end
-  tran 5n 1250n
+* ------------------------------------------------------------------------------
+* Trip points
+* ------------------------------------------------------------------------------
+* DC sweeps of RBL through the closed switch, at the searched code and at the
+* reset code 4. The levels are kept as strings, because each sweep starts a
+* new plot.
 
-* state at measurement start, the first read
-  set tcheck = 240n
-  meas tran rail_vddm find v(vdd) at=240n
-  let rail_vddp = rail_vddm
+alter vcal dc = $&supply
+alter rforce = 1
+
+let applied = $code
+let level2 = supply * (1 - floor(applied / 4))
+let level1 = supply * (1 - floor((applied % 4) / 2))
+let level0 = supply * (1 - (applied % 2))
+set level2_volts = "$&level2"
+set level1_volts = "$&level1"
+set level0_volts = "$&level0"
+alter vt2 dc = $level2_volts
+alter vt1 dc = $level1_volts
+alter vt0 dc = $level0_volts
+dc vforce 0 $supply_volts 2m
+meas dc trip find v(rbl) when v(rout)=$half_volts fall=1
+set trip_volts = "$&trip"
+
+alter vt2 dc = 0
+alter vt1 dc = $supply_volts
+alter vt0 dc = $supply_volts
+dc vforce 0 $supply_volts 2m
+meas dc reset_trip find v(rbl) when v(rout)=$half_volts fall=1
+set reset_trip_volts = "$&reset_trip"
+
+alter rforce = 1e15
+
+* ------------------------------------------------------------------------------
+* Reads at the searched code
+* ------------------------------------------------------------------------------
+* Rows 0 to 3 in cycles 0 to 3. Each level is RBL where the strobe closes
+* the output flip-flop, in the evaluate half of its own cycle.
+
+alter vt2 dc = $level2_volts
+alter vt1 dc = $level1_volts
+alter vt0 dc = $level0_volts
+tran 5n 1000n
+
+* state at measurement start, before the first evaluate half
+set tcheck = 120n
+meas tran rail_vddm find v(vdd) at=120n
+let rail_vddp = rail_vddm
 .include "../netlists/column_state.inc"
 
-  meas tran high0 find v(rbl) when v(strobe)=$&half_supply rise=2
-  meas tran low1  find v(rbl) when v(strobe)=$&half_supply rise=3
-  meas tran high2 find v(rbl) when v(strobe)=$&half_supply rise=4
-  meas tran low3  find v(rbl) when v(strobe)=$&half_supply rise=5
-  meas tran trip1 find v(rbl) when v(rout)=$&half_supply rise=1
-  meas tran trip3 find v(rbl) when v(rout)=$&half_supply rise=2
-  meas tran q0 find v(q) at=495n
-  meas tran q1 find v(q) at=745n
-  meas tran q2 find v(q) at=995n
-  meas tran q3 find v(q) at=1245n
-  let read_errors = (q0 gt half_supply) + (q1 lt half_supply) + (q2 gt half_supply) + (q3 lt half_supply)
-  let trip = (trip1 + trip3) / 2
-  let worst_low = low1
-  if low3 > worst_low
-    let worst_low = low3
-  end
-  let worst_high = high0
-  if high2 < worst_high
-    let worst_high = high2
-  end
-  let margin = trip - worst_low
-  if worst_high - trip < margin
-    let margin = worst_high - trip
-  end
-  let pass_margin_mv = 1000 * margin
-  print trip worst_low worst_high pass_margin_mv read_errors
-  if $pass = 1
-    set margin_s = "$&pass_margin_mv"
-    set errors_s = "$&read_errors"
-  else
-    set untrimmed_s = "$&pass_margin_mv"
-  end
+meas tran strobe0_s when v(strobe)=$half_volts rise=1 td=125n
+meas tran strobe1_s when v(strobe)=$half_volts rise=1 td=375n
+meas tran strobe2_s when v(strobe)=$half_volts rise=1 td=625n
+meas tran strobe3_s when v(strobe)=$half_volts rise=1 td=875n
+meas tran high0 find v(rbl) when v(strobe)=$half_volts rise=1 td=125n
+meas tran low1  find v(rbl) when v(strobe)=$half_volts rise=1 td=375n
+meas tran high2 find v(rbl) when v(strobe)=$half_volts rise=1 td=625n
+meas tran low3  find v(rbl) when v(strobe)=$half_volts rise=1 td=875n
+meas tran q0 find v(q) at=245n
+meas tran q1 find v(q) at=495n
+meas tran q2 find v(q) at=745n
+meas tran q3 find v(q) at=995n
+
+* strobe delay from the falling clock edge, for the access budget
+let strobe_ns = 1e9 * (strobe1_s - 376n)
+print strobe_ns
+
+let late_strobes = (strobe0_s gt 250n) + (strobe1_s gt 500n) + (strobe2_s gt 750n) + (strobe3_s gt 1000n)
+if late_strobes > 0
+  echo "Error: a strobe falls outside the evaluate half of its read"
+end
+let read_errors = (q0 gt half_supply) + (q1 lt half_supply) + (q2 gt half_supply) + (q3 lt half_supply)
+print read_errors
+if read_errors > 0
+  echo "Error: the output flip-flop reads a row wrong at the searched code"
 end
 
-* a read error at the trimmed code leaves no margin to speak of
-let margin_mv = $margin_s
-let read_errors = $errors_s
-let untrimmed_margin_mv = $untrimmed_s
-if read_errors > 0
-  let margin_mv = -1000
-end
-print read_errors
-print margin_mv
-print untrimmed_margin_mv
+* ------------------------------------------------------------------------------
+* Figures
+* ------------------------------------------------------------------------------
+* The worst levels and the margins are taken from read_levels.txt by the
+* read-margin script. The untrimmed margin sets the reset code's trip against
+* the same levels, because the code moves the levels at capture by under 1 mV
+* (code 0 against code 4, at tt and ss_cold), and a second read transient
+* would cost a third of the run.
+
+let trip_mv = 1000 * $trip_volts
+let untrimmed_trip_mv = 1000 * $reset_trip_volts
+print trip_mv untrimmed_trip_mv
+
+echo "trip       $trip_volts"       >  read_levels.txt
+echo "reset_trip $reset_trip_volts" >> read_levels.txt
+echo "high       $&high0"           >> read_levels.txt
+echo "high       $&high2"           >> read_levels.txt
+echo "low        $&low1"            >> read_levels.txt
+echo "low        $&low3"            >> read_levels.txt
+
+rusage all
 .endc
 
 .end

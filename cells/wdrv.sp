@@ -4,6 +4,9 @@
 * WBL and WBLB both sit high when WE is low. Data and enable pass two and
 * three gates before the drivers, so the bitlines move only after the write
 * wordline, which falls one gate after the clock, is low.
+* The write must also finish in the slowest of 30 fixed-seed mismatch cells at
+* sf_cold and ss_cold within the 125 ns wordline pulse. That run is not built
+* yet and stands in the pending list (write_mismatch).
 
 .subckt wdrv D WE WBL WBLB VDDP VSS
 

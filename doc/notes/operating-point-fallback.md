@@ -15,8 +15,10 @@ back to a transient operating point, which does not hold the `.ic` values: row 0
 came up at 0 (in 25 of the 150 sample runs at least one of the five transients fell back in this way, 45 transients in all). The storage-pair check passed, because it measures only how far apart the
 two nodes are, and the flipped cell was fully apart.
 
-## 3 Status
+## 3 Fix
 
-Open. The storage-pair check will compare each cell's state with the state it was set to,
-so that such a start fails the run instead of reporting a read error, and the read-margin
-bench will start each transient from nodesets that let the operating point converge.
+The storage-pair check now compares each cell with the value it was set to, so such a
+start fails the run. The read-margin bench starts each transient with the clock high, so
+its operating point is solved with the bitline precharged and the reference reset, and it
+switches the transient operating point off, so an operating point that fails stops the
+run (note on the read-margin operating point).
