@@ -57,10 +57,16 @@ Cready  ready  0 10f
 .save v(clk) v(ready) v(vdd) v(xmac.vddm) v(xmac.vddp) v(xmac.sat)
 .save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 .save v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+.save v(xmac.rwl63) v(xmac.rbl15) v(xmac.rout15) v(xmac.xrep.rwl) v(xmac.xrep.det) v(xmac.strobe) v(xmac.q15)
 .include "../netlists/macro_save.inc"
 
 .control
 set num_threads=1
+
+* no transient operating point
+* It does not hold the .ic values, so a cell or flip-flop can start flipped.
+* An operating point that fails must stop the run instead.
+optran 1 1 1 0 10u 0
 tran 20n 3000n
 
 * start-up
@@ -76,26 +82,80 @@ meas tran rail_vddp find v(xmac.vddp) at=1740n
 meas tran vdd_level find v(vdd) at=1740n
 let half_rail = vdd_level / 2
 set half_v = "$&half_rail"
+
 .include "macro_access_checks.inc"
 
-* access of the far column, from the falling edge that opens each read
-* DOUT is high after the trim cycles, row 63 holds zeros and row 62 ones, so
-* DOUT15 falls in cycle 10 and rises in cycle 11.
-meas tran tacc_fall_s trig v(clk) val=$half_v fall=11 targ v(dout15) val=$half_v fall=1 from=2625n
-meas tran tacc_rise_s trig v(clk) val=$half_v fall=12 targ v(dout15) val=$half_v rise=1 from=2875n
-let tacc_ns = 1e9 * max(tacc_rise_s, tacc_fall_s)
+* read access, falling clock edge to the last DOUT bit
+* The idle cycles before the first write read row 0, so DOUT15 shows 0 and
+* every other bit 1 when the reads start. Row 62 reads as ones and row 63
+* (the far row, every bit a cell) as zeros, so the reads in cycles 10 and 11
+* move every bit, down and then up, and set the access time. Every bit may
+* move at most once a read. Each measure's vector is reset first, because a
+* failed measure keeps its old value.
+let tacc_worst = 0
+let extra_transitions = 0
+foreach cycle 9 10 11
+  let fall_window = $cycle * 250e-9 + 100e-9
+  let next_window = fall_window + 250e-9
+  let clk_fall = -1
+  meas tran clk_fall when v(clk)=$half_v fall=1 from=$&fall_window to=$&next_window
+  foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let dout_low = -1
+    let dout_high = -1
+    meas tran dout_low min v(dout$bit) from=$&fall_window to=$&next_window
+    meas tran dout_high max v(dout$bit) from=$&fall_window to=$&next_window
+    let crossed = (dout_low < half_rail) & (dout_high > half_rail)
+    if clk_fall < 0 | dout_high < 0
+      let extra_transitions = extra_transitions + 1
+      echo "Error: no clock edge or no DOUT$bit level in cycle $cycle"
+    end
+    if crossed
+      let first_cross = -1
+      let last_cross = -1
+      meas tran first_cross when v(dout$bit)=$half_v cross=1 from=$&fall_window to=$&next_window
+      meas tran last_cross when v(dout$bit)=$half_v cross=last from=$&fall_window to=$&next_window
+      if last_cross - first_cross > 1e-12 | first_cross < 0
+        let extra_transitions = extra_transitions + 1
+        echo "DOUT$bit moved more than once in cycle $cycle"
+      end
+      if $cycle > 9 & last_cross - clk_fall > tacc_worst
+        let tacc_worst = last_cross - clk_fall
+      end
+    else
+      if $cycle > 9
+        let extra_transitions = extra_transitions + 1
+        echo "DOUT$bit did not move in cycle $cycle"
+      end
+    end
+  end
+end
+let tacc_ns = 1e9 * tacc_worst
+print extra_transitions
 print tacc_ns
 
-* one DOUT transition a read
-meas tran fall_first when v(dout15)=$half_v cross=1 from=2500n to=2750n
-meas tran fall_last when v(dout15)=$half_v cross=last from=2500n to=2750n
-meas tran rise_first when v(dout15)=$half_v cross=1 from=2750n to=3000n
-meas tran rise_last when v(dout15)=$half_v cross=last from=2750n to=3000n
-let extra_transitions = (fall_last - fall_first > 1e-12) + (rise_last - rise_first > 1e-12)
-print extra_transitions
-if extra_transitions > 0
-  echo "Error: DOUT15 made more than one transition in one read"
-end
+* stages of the read of row 63, bit 15, from the falling edge
+let fall_window = 10 * 250e-9 + 100e-9
+let next_window = fall_window + 250e-9
+meas tran edge_s when v(clk)=$half_v fall=1 from=$&fall_window to=$&next_window
+meas tran rwl_s when v(xmac.rwl63)=$half_v rise=1 from=$&fall_window to=$&next_window
+meas tran rbl_s when v(xmac.rbl15)=$half_v fall=1 from=$&fall_window to=$&next_window
+meas tran replica_wl_s when v(xmac.xrep.rwl)=$half_v rise=1 from=$&fall_window to=$&next_window
+meas tran detector_s when v(xmac.xrep.det)=$half_v rise=1 from=$&fall_window to=$&next_window
+meas tran strobe_s when v(xmac.strobe)=$half_v rise=1 from=$&fall_window to=$&next_window
+meas tran buffer_s when v(xmac.rout15)=$half_v rise=1 from=$&fall_window to=$&next_window
+meas tran q_s when v(xmac.q15)=$half_v rise=1 from=$&fall_window to=$&next_window
+meas tran dout_s when v(dout15)=$half_v fall=1 from=$&fall_window to=$&next_window
+let stage_rwl_ns = 1e9 * (rwl_s - edge_s)
+let stage_rbl_half_ns = 1e9 * (rbl_s - edge_s)
+let stage_buffer_ns = 1e9 * (buffer_s - edge_s)
+let stage_replica_wl_ns = 1e9 * (replica_wl_s - edge_s)
+let stage_detector_ns = 1e9 * (detector_s - edge_s)
+let stage_strobe_ns = 1e9 * (strobe_s - edge_s)
+let stage_q_ns = 1e9 * (q_s - edge_s)
+let stage_dout_ns = 1e9 * (dout_s - edge_s)
+print stage_rwl_ns stage_rbl_half_ns stage_buffer_ns stage_replica_wl_ns stage_detector_ns
+print stage_strobe_ns stage_q_ns stage_dout_ns
+rusage all
 .endc
 
 .end

@@ -61,6 +61,11 @@ Cready  ready  0 10f
 
 .control
 set num_threads=1
+
+* no transient operating point
+* It does not hold the .ic values, so a cell or flip-flop can start flipped.
+* An operating point that fails must stop the run instead.
+optran 1 1 1 0 10u 0
 tran 20n 17750n
 
 * start-up
@@ -76,6 +81,7 @@ meas tran rail_vddp find v(xmac.vddp) at=1740n
 meas tran vdd_level find v(vdd) at=1740n
 let half_rail = vdd_level / 2
 .include "macro_store_return_checks.inc"
+rusage all
 .endc
 
 .end

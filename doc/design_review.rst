@@ -83,25 +83,25 @@ will carry it.
    * - R8
      - Unwritten cells start metastable and take half the sleep limit.
      - serious
-     - Every cell starts from ``.ic``. Every storage pair of cells and
-       flip-flops is checked at measurement start. The check measures
-       separation only; a cell that a failed operating point flips passes
-       it (see the note on the transient-op fallback).
+     - Every cell and every flip-flop starts from ``.ic``. Every storage
+       pair is checked at measurement start, each cell against the value it
+       was set to (R19).
      - Every transistor bench fails if a pair is closer than 80 % of its
        rail when measurement starts (``*_state.inc``).
    * - R9
      - A write during sleep, swap or trim search corrupts a retained word.
      - serious
-     - RE and WE gated by READY in the macro.
-     - ``wake`` asks for a write of 0 and a read of a row holding 1 in every
-       wake cycle; its first read after READY must return 1.
+     - RE and WE gated by READY, captured with the inputs (R17, R22).
+     - ``wake`` asks for a write in the wake cycles and reads every written
+       word back after READY.
    * - R10
      - DIN changes 10 ns after the edge and reaches the write driver before
        the wordline closes.
      - serious
-     - ADDR, WEN and DIN captured by ``inlatch``. ``wdrv`` delays data by
-       three gates and enable by two, so the bitlines move after the
-       wordline, which falls one gate after the clock.
+     - ADDR, WEN and DIN captured by ``inlatch`` with a hold time of at
+       most 5 ns at the pins (R26). ``wdrv`` delays data by three gates and
+       enable by two, so the bitlines move after the wordline, which falls
+       one gate after the clock.
      - ``store_return`` drives every input 5 ns after each rising edge.
    * - R11
      - The logic's timing at 0.55 V is never simulated.
@@ -117,3 +117,172 @@ will carry it.
      - A last comparison at the chosen code sets SAT.
      - ``tests/test_ctrl_cosim.py`` runs both ends of the range; the logic
        bench around the model will carry it later.
+
+2 Findings on the first cut
+===========================
+
+The first cut was measured on this machine as netlists, benches and notes. The table keeps
+each finding in the same form as above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - The whole-circuit run needs about 75 CPU minutes at tt and cannot
+       finish in CI. The operating point takes 332 s by source stepping.
+     - serious
+     - Every flip-flop starts from ``.ic``, so the operating point converges
+       by dynamic gmin stepping; the transient operating point is switched
+       off in every deck. ``method=gear reltol=1e-3`` with KLU for every
+       bench, after both settings gave the same figures (note on the
+       tolerance and solver). The sequence is 64 operations after start-up.
+     - ``store_return`` at five corners, with its CPU time in the README's
+       cost table; ``ci_time`` in the pending list while CI is over its
+       aim.
+   * - R14
+     - The read-margin trip point was RBL when the buffer output crossed half
+       supply in a transient, which measures slope and delay.
+     - serious
+     - The trip point is the DC switching threshold of the sample's own
+       buffer at the applied code, from a DC sweep in the same run. The
+       levels are those at the strobe. The access bench times the last DOUT
+       bit from the falling edge.
+     - ``read_margin`` prints the trip point, the levels and the code;
+       ``access`` prints ``tacc_ns`` and the stage times at ss_cold.
+   * - R15
+     - The midpoint reference sits off the midpoint and the search ends at
+       code 0 with SAT at every corner.
+     - serious
+     - Open. The reference and the trim range are re-centred with the
+       corners.
+     - ``read_margin`` prints the reference at the strobe; pending.
+   * - R16
+     - The strobe waits for the replica's full discharge; DOUT at ss_cold
+       lands 116 ns after the falling edge.
+     - serious
+     - Open. The replica wordline and the strobe placement are reworked with
+       the corners, from the stage table at ss_cold.
+     - ``access`` at ss_cold; pending.
+   * - R17
+     - A request on the edge where READY changes acts on the wrong side of
+       it.
+     - serious
+     - READY is captured with ADDR, WEN and DIN on the rising edge, and the
+       captured value gates the row enables.
+     - ``wake`` applies a write on the edge where READY rises and a read and
+       a write on the edge where SLEEP is taken.
+   * - R18
+     - The sleep figure scales a periphery rail that is only half off.
+     - minor
+     - The sleep bench prints the current of each rail and VDDP in sleep, and
+       says how the figure is scaled.
+     - ``sleep`` at ff_hot.
+   * - R19
+     - A cell started on the wrong side passes the state check, which
+       measured separation only.
+     - serious
+     - Each cell is compared with the value it was set to; a flip-flop,
+       clocked by measurement start, must be fully set.
+     - Every transistor bench (``*_state.inc``).
+   * - R20
+     - The cell beside a 6-T cell of the kit's sizes leaks 30 % more at
+       ff_hot.
+     - note
+     - None needed; the sleep budget closes.
+     - ``sleep`` at ff_hot.
+   * - R21
+     - DOUT shows all ones when READY rises, so a first read of a 1 can
+       never fail.
+     - serious
+     - The first read after wake returns 0 and is timed to the fall of DOUT,
+       which only a correct read causes.
+     - ``wake`` at five corners.
+   * - R22
+     - The captured READY sits on VDDP, loses its state in sleep and can
+       open a wordline at wake.
+     - serious
+     - The READY flip-flop is set to 'not ready' from ACTB, in the VDD
+       domain, while the array is off VDD.
+     - ``wake`` (no stored word changes across the wake).
+   * - R23
+     - A read taken on the edge where SLEEP is sampled returns zero.
+     - serious
+     - DOUT's isolation follows OUTEN, a copy of READY one edge later.
+     - ``wake`` reads a word on the edge where SLEEP is taken;
+       ``tests/test_ctrl_cosim.py`` checks OUTEN against READY.
+   * - R24
+     - The search compares against a reference that is still moving.
+     - serious
+     - Open, with R15.
+     - Pending.
+   * - R25
+     - The macro run with the drawn tile overruns its budget.
+     - serious
+     - The tile joins the macro runs with the layout; each bench's time
+       limit follows its measured time.
+     - The README's cost table.
+   * - R26
+     - At ss_cold the input flip-flops take the next cycle's inputs, so
+       every operation runs one cycle early.
+     - serious
+     - ``inlatch`` delays D into its master by two stacked inverters whose
+       delay tracks the clock path, so the hold time at the pins is at most
+       5 ns at every corner.
+     - ``inlatch_unit`` (row ``input_hold``) at five corners;
+       ``store_return`` at ss_cold.
+
+3 Second review of the plan
+===========================
+
+A second reading of the plan and the specification, with no simulation, gave five cases.
+Each was checked against the design and the benches; the table keeps those that held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R27
+     - No run checks that stored words survive a sleep and a wake through
+       the real decoder and clamps. (The clamps already follow ACTB, not the
+       SLEEP pin, so they hold until the array is on VDD.)
+     - serious
+     - The wake bench writes words of both values into the simulated column,
+       sleeps, wakes and reads them all back.
+     - ``wake`` at five corners.
+   * - R28
+     - A write may need more than the 125 ns wordline pulse in a weak
+       mismatch cell at sf_cold or ss_cold.
+     - serious
+     - Open. A fixed-seed mismatch run of the write comes with the corners;
+       the rule is in the write driver's description.
+     - Pending (``write_mismatch``).
+   * - R29
+     - The replica strobe follows an average cell, and starts from the
+       clock while the far RWL rises later.
+     - serious
+     - Open, with R16.
+     - Pending.
+   * - R30
+     - A request made while READY is low can still write, because READY
+       gates the row enables live.
+     - serious
+     - As R17.
+     - ``wake``.
+   * - R31
+     - Store and return never toggles A4 or A5, so a decoder that aliases two
+       words passes.
+     - serious
+     - The decoder's unit bench steps all 64 addresses for reads and writes
+       and fails unless exactly the addressed line rises.
+     - ``rowdec_unit`` (row ``rowdec_select``) at five corners.
