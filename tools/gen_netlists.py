@@ -52,7 +52,22 @@ def bitline_wiring(columns, cells):
             for column in columns for kind in ("WBL", "WBLB", "RBL", "VGC")]
 
 
+# ngspice 45 turns a node named like a .param (vdd, vret) into a brace
+# expression when it stands late on a long instance line, which left the array
+# n-well floating. Rails therefore come first on the generated levels.
+PARAMETER_NODES = {"vdd", "vret"}
+LATE_TOKEN = 90
+
+
+def check_instance_lines(text):
+    for line in text.splitlines():
+        tokens = line.split()
+        if line.startswith("X") and any(token.lower() in PARAMETER_NODES for token in tokens[LATE_TOKEN:]):
+            raise SystemExit(f"parameter-named node late on a long instance line: {tokens[0]}")
+
+
 def write(path, text):
+    check_instance_lines(text)
     target = ROOT / path
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(text)
@@ -63,8 +78,8 @@ def write(path, text):
 # ------------------------------------------------------------------------------
 
 def tile16():
-    ports = " ".join([names("WWL", 16), names("RWL", 16), names("WBL", 16), names("WBLB", 16),
-                      names("RBL", 16), names("VGC", 16), "VDDM VNW VSS"])
+    ports = " ".join(["VDDM VNW VSS", names("WWL", 16), names("RWL", 16), names("WBL", 16), names("WBLB", 16),
+                      names("RBL", 16), names("VGC", 16)])
     lines = [BANNER.format(name="tile16.sp", what="16 x 16 tile of bit cells"), f".subckt tile16 {ports}", ""]
     lines.append("* cells, row r and column c as xr<r>c<c>")
     for row in range(16):
@@ -117,8 +132,8 @@ def array():
     The 16 x 16 tile is not instantiated here until it is drawn: simulating its
     256 cells as transistors would more than double the whole-circuit runs.
     """
-    ports = " ".join([names("WWL", ROWS), names("RWL", ROWS), names("WBL", COLUMNS), names("WBLB", COLUMNS),
-                      names("RBL", COLUMNS), names("VGC", COLUMNS), "VDDM VNW VSS"])
+    ports = " ".join(["VDDM VNW VSS", names("WWL", ROWS), names("RWL", ROWS), names("WBL", COLUMNS),
+                      names("WBLB", COLUMNS), names("RBL", COLUMNS), names("VGC", COLUMNS)])
     lines = [BANNER.format(name="array.sp", what="simulated 64 x 16 array"), f".subckt array {ports}", ""]
     lines.append(f"* far column, every row, as xc{FAR_COLUMN}r<row>")
     for row in range(ROWS):
@@ -146,7 +161,7 @@ def array():
 # ------------------------------------------------------------------------------
 
 def column():
-    ports = " ".join([names("WWL", ROWS), names("RWL", ROWS), "WBL WBLB RBL VGC VDDM VNW VSS"])
+    ports = " ".join(["VDDM VNW VSS", names("WWL", ROWS), names("RWL", ROWS), "WBL WBLB RBL VGC"])
     lines = [BANNER.format(name="column.sp", what="one column of 64 bit cells"), f".subckt column {ports}", ""]
     lines.append("* cells, as xr<row>")
     for row in range(ROWS):
@@ -156,7 +171,7 @@ def column():
     lines += ["", ".ends column", ""]
     write("netlists/column.sp", "\n".join(lines))
 
-    ports = " ".join([names("WWL", ROWS), names("RWL", ROWS), "VDDM VNW VSS"])
+    ports = " ".join(["VDDM VNW VSS", names("WWL", ROWS), names("RWL", ROWS)])
     lines = [BANNER.format(name="rowload.sp", what="wordline loads of fifteen columns"), f".subckt rowload {ports}", ""]
     for row in range(ROWS):
         lines += row_load(row, FAR_COLUMN)
@@ -262,8 +277,8 @@ def macro():
     lines = [BANNER.format(name="macro.sp", what="pistil-bank macro, simulated array"), f".subckt pistil_macro {pins}", ""]
     lines += periphery(COLUMNS)
     lines += ["* array",
-              f"Xarr {names('wwl', ROWS)} {names('rwl', ROWS)} {names('wbl', COLUMNS)} {names('wblb', COLUMNS)} "
-              f"{names('rbl', COLUMNS)} {names('vgc', COLUMNS)} VDDM VDD VSS array",
+              f"Xarr VDDM VDD VSS {names('wwl', ROWS)} {names('rwl', ROWS)} {names('wbl', COLUMNS)} "
+              f"{names('wblb', COLUMNS)} {names('rbl', COLUMNS)} {names('vgc', COLUMNS)} array",
               "", ".ends pistil_macro", ""]
     write("netlists/macro.sp", "\n".join(lines))
 
@@ -276,8 +291,8 @@ def slice_():
              "* VDDM through ammeters, so that its share can be scaled by sixteen.", ""]
     lines += periphery(1, "VDDPC")
     lines += ["* array: one real column and the wordline loads of the other fifteen",
-              f"Xcol {names('wwl', ROWS)} {names('rwl', ROWS)} wbl0 wblb0 rbl0 vgc0 VDDMC VDD VSS column",
-              f"Xrows {names('wwl', ROWS)} {names('rwl', ROWS)} VDDM VDD VSS rowload",
+              f"Xcol VDDMC VDD VSS {names('wwl', ROWS)} {names('rwl', ROWS)} wbl0 wblb0 rbl0 vgc0 column",
+              f"Xrows VDDM VDD VSS {names('wwl', ROWS)} {names('rwl', ROWS)} rowload",
               "", ".ends pistil_slice", ""]
     write("netlists/slice.sp", "\n".join(lines))
 
