@@ -163,17 +163,104 @@ def write_text(path, what, lines):
 FIRST_COMMAND_CYCLE = 6
 
 
-# Wake: SLEEP, held through reset, puts the macro to sleep by edge 3. SLEEP
-# falls after edge 6, and READY rises after edge 13. Every cycle of the wake
-# asks for a write of 0 into row 50 (which holds 1) and a read of it.
-WAKE_FIRST_COMMAND_CYCLE, WAKE_ROW = 6, 50
+# Wake: after the start-up search, rows are written with both values, the
+# last write on the edge where SLEEP is taken. The macro sleeps, wakes and
+# reads the rows back, the last read on the edge where SLEEP is taken again.
+# From that first sleep edge until READY is captured high, every cycle asks
+# for a write of 1 into WAKE_ROW, which holds 0 and is read first after the
+# wake, so one write that goes through shows as a missing DOUT fall. The
+# write driven in cycle 4 is taken on the edge where READY rises after reset.
+WAKE_FIRST_COMMAND_CYCLE, WAKE_ROW = 4, 50
+WAKE_BLOCKED_WRITE = ("write", 21, 1)
+WAKE_STORES = [("write", WAKE_ROW, 0), ("write", 13, 1)]
+WAKE_SLEEP_EDGE_WRITE = ("write", 44, 0)
+WAKE_READS = [WAKE_ROW, 13, 44]
+WAKE_ROWS = 64
 
 
 def wake():
-    program = [("write", WAKE_ROW, 0), ("read", WAKE_ROW)] * 4 + [("read", WAKE_ROW)] * 6
+    first = WAKE_FIRST_COMMAND_CYCLE
+    program = [WAKE_BLOCKED_WRITE] + WAKE_STORES + [WAKE_SLEEP_EDGE_WRITE]
+    ready_edge = first + 1
+    sleep_edge = first + len(program)
+    wake_edge = sleep_edge + 3
+    search_ready_edge = wake_edge + 6
+    program += [("write", WAKE_ROW, 1)] * (search_ready_edge - sleep_edge)
+    program += [("read", address) for address in WAKE_READS]
+    last_sleep_edge = first + len(program)
+    sleep_levels = [int(first + index + 1 in (sleep_edge, sleep_edge + 1, sleep_edge + 2, last_sleep_edge))
+                    for index in range(len(program))]
+    edge = lambda index: index * PERIOD_NS
+
+    # The array starts from the inverse checkerboard, so even rows hold 1.
+    words = {address: (address + 1) % 2 for address in range(WAKE_ROWS)}
+    for step in WAKE_STORES + [WAKE_SLEEP_EDGE_WRITE]:
+        words[step[1]] = step[2]
+    cell_time = edge(search_ready_edge + 1) - CHECK_BEFORE_EDGE_NS
+    first_read_check = edge(search_ready_edge + 2) - CHECK_BEFORE_EDGE_NS
+    stop = edge(last_sleep_edge + 1)
+
     write_text("benches/slice_wake_pins.inc", "wake pin waveforms",
-               sources(program, WAKE_FIRST_COMMAND_CYCLE, 1)
-               + [f"* program of {len(program)} cycles from cycle {WAKE_FIRST_COMMAND_CYCLE}"])
+               sources(program, first, 1)
+               + pwl("SLEEP", "sleep", sleep_levels, first, 0)
+               + [f"* program of {len(program)} cycles from cycle {first}, last check at {stop - CHECK_BEFORE_EDGE_NS} ns"])
+
+    lines = [
+        "* edges of the sequence",
+        f"set tcheck           = {edge(ready_edge + 1) - 10}e-9",
+        f"set sleep_edge       = {edge(sleep_edge)}e-9",
+        f"set wake_edge        = {edge(wake_edge)}e-9",
+        f"set outen_edge       = {edge(search_ready_edge + 1)}e-9",
+        f"set first_read_check = {first_read_check}e-9",
+        f"set cell_check       = {cell_time}e-9",
+        "",
+        "let wake_errors = 0",
+        "let ready_edge_errors = 0",
+        "let sleep_edge_errors = 0",
+        "",
+        "* every cell after the wake, before the first read",
+        f"meas tran rail_wake find v(vddm) at={cell_time}n",
+    ]
+    for address in range(WAKE_ROWS):
+        word = words[address]
+        sign = "cell_q - cell_qb" if word else "cell_qb - cell_q"
+        counters = ["wake_errors"]
+        if address == WAKE_BLOCKED_WRITE[1] or address == WAKE_ROW:
+            counters.append("ready_edge_errors")
+        if address == WAKE_SLEEP_EDGE_WRITE[1]:
+            counters.append("sleep_edge_errors")
+        lines += [
+            "let cell_q = 0",
+            "let cell_qb = 0",
+            f"meas tran cell_q find v(xmac.xcol.xr{address}.q) at={cell_time}n",
+            f"meas tran cell_qb find v(xmac.xcol.xr{address}.qb) at={cell_time}n",
+            f"if {sign} < 0.8 * rail_wake",
+        ] + [f"  let {name} = {name} + 1" for name in counters] + [
+            f"  echo \"Error: row {address} does not hold {word} after the wake\"",
+            "end",
+        ]
+
+    lines += ["", "* reads after the wake, DOUT checked before the next edge"]
+    for index, address in enumerate(WAKE_READS):
+        word = words[address]
+        check_time = edge(search_ready_edge + 2 + index) - CHECK_BEFORE_EDGE_NS
+        wrong = "dout_level < half" if word else "dout_level > half"
+        counters = ["wake_errors"]
+        if address == WAKE_ROW:
+            counters.append("ready_edge_errors")
+        if address == WAKE_SLEEP_EDGE_WRITE[1] or index == len(WAKE_READS) - 1:
+            counters.append("sleep_edge_errors")
+        lines += [
+            "let dout_level = -1",
+            f"meas tran dout_level find v(dout0) at={check_time}n",
+            f"if dout_level < -0.5 | {wrong}",
+        ] + [f"  let {name} = {name} + 1" for name in counters] + [
+            f"  echo \"Error: read of row {address} at {check_time} ns does not give {word}\"",
+            "end",
+        ]
+    lines += ["", f"let reads_checked = {len(WAKE_READS)}", f"let cells_checked = {WAKE_ROWS}",
+              "print wake_errors ready_edge_errors sleep_edge_errors reads_checked cells_checked"]
+    write_text("benches/slice_wake_checks.inc", "wake sequence times and data checks", lines)
     return len(program)
 
 
