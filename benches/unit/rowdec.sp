@@ -1,6 +1,6 @@
-* bench: row decoder wordline timing, glitch, leakage and energy
+* bench: row decoder selects exactly the addressed wordline
 * ==============================================================================
-* rowdec.sp -- row decoder timing and leakage at one corner
+* rowdec.sp -- row decoder selection, timing and leakage at one corner
 * ==============================================================================
 
 .include "$ROOT/cells/rowdec.sp"
@@ -8,6 +8,7 @@
 .param period = 250n
 .param start  = 20n
 .param edge0  = {start + 1n}
+.param settle = 40n
 
 * ------------------------------------------------------------------------------
 * Wordline loads
@@ -42,44 +43,22 @@ Vss  vss  0 0
 Vclk clk_src 0 pulse(0 {vdd} {start} 2n 2n 123n {period})
 Rclk clk_src clk 2k
 
-* cycles 1..6: read 37, read 26, write 37, write 26, idle at 63, idle
-* Every address bit flips between the four accesses while CLK is high.
-Va0  a0_src 0 pwl(0 0
-+ {edge0 + 1*period + 9n} 0     {edge0 + 1*period + 11n} {vdd}
-+ {edge0 + 2*period + 9n} {vdd} {edge0 + 2*period + 11n} 0
-+ {edge0 + 3*period + 9n} 0     {edge0 + 3*period + 11n} {vdd}
-+ {edge0 + 4*period + 9n} {vdd} {edge0 + 4*period + 11n} 0
-+ {edge0 + 5*period + 9n} 0     {edge0 + 5*period + 11n} {vdd})
-Va1  a1_src 0 pwl(0 0
-+ {edge0 + 2*period + 9n} 0     {edge0 + 2*period + 11n} {vdd}
-+ {edge0 + 3*period + 9n} {vdd} {edge0 + 3*period + 11n} 0
-+ {edge0 + 4*period + 9n} 0     {edge0 + 4*period + 11n} {vdd})
-Va2  a2_src 0 pwl(0 0
-+ {edge0 + 1*period + 9n} 0     {edge0 + 1*period + 11n} {vdd}
-+ {edge0 + 2*period + 9n} {vdd} {edge0 + 2*period + 11n} 0
-+ {edge0 + 3*period + 9n} 0     {edge0 + 3*period + 11n} {vdd}
-+ {edge0 + 4*period + 9n} {vdd} {edge0 + 4*period + 11n} 0
-+ {edge0 + 5*period + 9n} 0     {edge0 + 5*period + 11n} {vdd})
-Va3  a3_src 0 pwl(0 0
-+ {edge0 + 2*period + 9n} 0     {edge0 + 2*period + 11n} {vdd}
-+ {edge0 + 3*period + 9n} {vdd} {edge0 + 3*period + 11n} 0
-+ {edge0 + 4*period + 9n} 0     {edge0 + 4*period + 11n} {vdd})
-Va4  a4_src 0 pwl(0 0
-+ {edge0 + 2*period + 9n} 0     {edge0 + 2*period + 11n} {vdd}
-+ {edge0 + 3*period + 9n} {vdd} {edge0 + 3*period + 11n} 0
-+ {edge0 + 4*period + 9n} 0     {edge0 + 4*period + 11n} {vdd})
-Va5  a5_src 0 pwl(0 0
-+ {edge0 + 1*period + 9n} 0     {edge0 + 1*period + 11n} {vdd}
-+ {edge0 + 2*period + 9n} {vdd} {edge0 + 2*period + 11n} 0
-+ {edge0 + 3*period + 9n} 0     {edge0 + 3*period + 11n} {vdd}
-+ {edge0 + 4*period + 9n} {vdd} {edge0 + 4*period + 11n} 0
-+ {edge0 + 5*period + 9n} 0     {edge0 + 5*period + 11n} {vdd})
+* Cycle k reads row k for k = 0 to 63 and writes row k - 64 for k = 64 to
+* 127, and cycles 128 and 129 are idle. The address counts in binary and, like
+* RE and WE, changes 40 ns (settle) after the rising edge, about the clock-to-Q
+* of the input flip-flops at ss_cold.
+Va0  a0_src 0 pulse(0 {vdd} {edge0 + 1*period  + settle - 1n} 2n 2n {1*period  - 2n} {2*period})
+Va1  a1_src 0 pulse(0 {vdd} {edge0 + 2*period  + settle - 1n} 2n 2n {2*period  - 2n} {4*period})
+Va2  a2_src 0 pulse(0 {vdd} {edge0 + 4*period  + settle - 1n} 2n 2n {4*period  - 2n} {8*period})
+Va3  a3_src 0 pulse(0 {vdd} {edge0 + 8*period  + settle - 1n} 2n 2n {8*period  - 2n} {16*period})
+Va4  a4_src 0 pulse(0 {vdd} {edge0 + 16*period + settle - 1n} 2n 2n {16*period - 2n} {32*period})
+Va5  a5_src 0 pulse(0 {vdd} {edge0 + 32*period + settle - 1n} 2n 2n {32*period - 2n} {64*period})
 Vre  re_src 0 pwl(0 0
-+ {edge0 + 1*period + 9n} 0     {edge0 + 1*period + 11n} {vdd}
-+ {edge0 + 3*period + 9n} {vdd} {edge0 + 3*period + 11n} 0)
++ {edge0 + settle - 1n}              0     {edge0 + settle + 1n}              {vdd}
++ {edge0 + 64*period + settle - 1n}  {vdd} {edge0 + 64*period + settle + 1n}  0)
 Vwe  we_src 0 pwl(0 0
-+ {edge0 + 3*period + 9n} 0     {edge0 + 3*period + 11n} {vdd}
-+ {edge0 + 5*period + 9n} {vdd} {edge0 + 5*period + 11n} 0)
++ {edge0 + 64*period + settle - 1n}  0     {edge0 + 64*period + settle + 1n}  {vdd}
++ {edge0 + 128*period + settle - 1n} {vdd} {edge0 + 128*period + settle + 1n} 0)
 Vsl  sleep_src 0 0
 Ra0  a0_src a0 2k
 Ra1  a1_src a1 2k
@@ -234,65 +213,118 @@ Xr61  rwl61  rwlf61  vss vdd rwload
 Xr62  rwl62  rwlf62  vss vdd rwload
 Xr63  rwl63  rwlf63  vss vdd rwload
 
+.tran 1n {edge0 + 130*period + 5n} 0 25n
 
-.tran 0.5n 1650n
-
-* ------------------------------------------------------------------------------
-* Measures
-* ------------------------------------------------------------------------------
-
-* CLK falling edge to far-end wordline at half supply
-.meas tran rise_r37 trig v(clk) val={vdd/2} fall=2 targ v(rwlf37) val={vdd/2} rise=1
-.meas tran rise_r26 trig v(clk) val={vdd/2} fall=3 targ v(rwlf26) val={vdd/2} rise=1
-.meas tran rise_w37 trig v(clk) val={vdd/2} fall=4 targ v(wwlf37) val={vdd/2} rise=1
-.meas tran rise_w26 trig v(clk) val={vdd/2} fall=5 targ v(wwlf26) val={vdd/2} rise=1
-.meas tran wl_rise_ns param='1e9*max(max(rise_r37, rise_r26), max(rise_w37, rise_w26))'
-
-* CLK rising edge to far-end wordline below 10% of supply
-.meas tran fall_r37 trig v(clk) val={vdd/2} rise=3 targ v(rwlf37) val={0.1*vdd} fall=1
-.meas tran fall_r26 trig v(clk) val={vdd/2} rise=4 targ v(rwlf26) val={0.1*vdd} fall=1
-.meas tran fall_w37 trig v(clk) val={vdd/2} rise=5 targ v(wwlf37) val={0.1*vdd} fall=1
-.meas tran fall_w26 trig v(clk) val={vdd/2} rise=6 targ v(wwlf26) val={0.1*vdd} fall=1
-.meas tran wl_fall_ns param='1e9*max(max(fall_r37, fall_r26), max(fall_w37, fall_w26))'
-
-* periphery rail with CLK high, no port enabled, address settled for a cycle
-.meas tran idd_avg avg i(Vddp) from={edge0 + 6*period + 40n} to={edge0 + 6*period + 120n}
-.meas tran idd_static_na param='-1e9*idd_avg'
-
-* one read cycle, address change to the next rising edge
-.meas tran read_charge integ i(Vddp) from={edge0 + 2*period + 5n} to={edge0 + 3*period + 8n}
-.meas tran energy_pj param='-1e12*read_charge*vdd'
-
-* windows in which a selected line may be high, CLK fall to 20 ns past the next rise
-.csparam on_from1 = {edge0 + 1*period + 120n}
-.csparam on_from2 = {edge0 + 2*period + 120n}
-.csparam on_from3 = {edge0 + 3*period + 120n}
-.csparam on_from4 = {edge0 + 4*period + 120n}
-.csparam on_span  = {period - 100n}
+.csparam supply = {vdd}
+.csparam edge   = {edge0}
+.csparam per    = {period}
 
 .control
 set num_threads=1
 run
+rusage all
 
-* worst excursion of every wordline outside its own access
+* A cycle runs from 20 ns after its rising edge, when the last line is low,
+* to 20 ns after the next.
+let half   = supply/2
+let low    = 0.2*supply
+let high   = 0.9*supply
+let fallen = 0.1*supply
+let margin = 20n
+
+* lines above 20 % of the supply at each instant
+let above = 0*time
+let row = 0
+while row lt 64
+  let above = above + (v(rwl$&row) gt low) + (v(wwl$&row) gt low)
+  let row = row + 1
+end
+
+* one cycle at a time, the addressed line high and no other line above 20 %
+let wrong = 0
+let rise_worst = 0
+let fall_worst = 0
+let k = 0
+while k le 129
+  let ta = edge + k*per + margin
+  let tb = ta + per
+  let window = (time ge ta) * (time lt tb)
+  if k lt 128
+    let row = k - 64*floor(k/64)
+    if k lt 64
+      let line = v(rwl$&row)
+    else
+      let line = v(wwl$&row)
+    end
+    let own  = (line gt low)
+    let bad  = (vecmax((above - own)*window) gt 0) + (vecmax(line*window) lt high)
+    let tclk = -1
+    let tup  = -1
+    let tnext = -1
+    let tdown = -1
+    let fall_from = ta + 60n
+    let rise_from = tb - margin - 10n
+    meas tran tclk when v(clk)=$&half fall=1 from=$&fall_from to=$&tb
+    if k lt 64
+      meas tran tup   when v(rwlf$&row)=$&half rise=1 from=$&fall_from to=$&tb
+      meas tran tdown when v(rwlf$&row)=$&fallen fall=1 from=$&rise_from to=$&tb
+    else
+      meas tran tup   when v(wwlf$&row)=$&half rise=1 from=$&fall_from to=$&tb
+      meas tran tdown when v(wwlf$&row)=$&fallen fall=1 from=$&rise_from to=$&tb
+    end
+    meas tran tnext when v(clk)=$&half rise=1 from=$&rise_from to=$&tb
+    if (tclk lt 0) or (tup lt 0) or (tnext lt 0) or (tdown lt 0)
+      let bad = bad + 1
+    else
+      let rise_worst = max(rise_worst, tup - tclk)
+      let fall_worst = max(fall_worst, tdown - tnext)
+    end
+  else
+    let row = -1
+    let bad = vecmax(above*window) gt 0
+  end
+  if bad gt 0
+    echo "wrong lines in cycle $&k, row $&row"
+    let wrong = wrong + 1
+  end
+  let k = k + 1
+end
+
+* worst excursion of any line outside its own cycle
 let worst = 0
 let row = 0
 while row lt 64
-  let read_line  = abs(v(rwlf$&row))
-  let write_line = abs(v(wwlf$&row))
-  if row eq 37
-    let read_line  = read_line  * ((time lt on_from1) or (time gt on_from1 + on_span))
-    let write_line = write_line * ((time lt on_from3) or (time gt on_from3 + on_span))
-  end
-  if row eq 26
-    let read_line  = read_line  * ((time lt on_from2) or (time gt on_from2 + on_span))
-    let write_line = write_line * ((time lt on_from4) or (time gt on_from4 + on_span))
-  end
-  let worst = max(worst, max(vecmax(read_line), vecmax(write_line)))
+  let ta = edge + row*per + margin
+  let own = (time ge ta) * (time lt ta + per)
+  let worst = max(worst, vecmax(v(rwl$&row)*(1 - own)))
+  let ta = edge + (row + 64)*per + margin
+  let own = (time ge ta) * (time lt ta + per)
+  let worst = max(worst, vecmax(v(wwl$&row)*(1 - own)))
   let row = row + 1
 end
-let glitch_mv = 1000*worst
+
+* periphery rail late in the second idle cycle, CLK low and address settled
+let idle_from = edge + 129*per + 180n
+let idle_to   = edge + 129*per + 240n
+meas tran idd_avg avg i(Vddp) from=$&idle_from to=$&idle_to
+
+* read of row 32, every address bit flipped, rising edge to the next
+let read_from = edge + 32*per
+let read_to   = edge + 33*per + 8n
+meas tran read_charge integ i(Vddp) from=$&read_from to=$&read_to
+
+let wrong_lines   = wrong
+let wl_rise_ns    = 1e9*rise_worst
+let wl_fall_ns    = 1e9*fall_worst
+let glitch_mv     = 1000*worst
+let idd_static_na = -1e9*idd_avg
+let energy_pj     = -1e12*read_charge*supply
+print wrong_lines
+print wl_rise_ns
+print wl_fall_ns
 print glitch_mv
+print idd_static_na
+print energy_pj
 quit
 .endc
 
