@@ -1,6 +1,6 @@
 * bench: active power at 4 MHz, alternating reads and writes
 * ==============================================================================
-* power.sp -- supply energy over sixteen cycles
+* power.sp -- supply energy over eight cycles
 * ==============================================================================
 
 .include "../netlists/slice.sp"
@@ -24,7 +24,7 @@ Rrst   rst_src   rst_n 2k
 Vsleep sleep_src 0 0
 Rsleep sleep_src sleep 2k
 
-* writes and reads in turn on rows 48 to 55
+* writes and reads in turn on rows 48 to 51
 .include "slice_power_pins.inc"
 
 Xmac clk rst_n sleep wen a0 a1 a2 a3 a4 a5 din0 dout0 ready vdd vret 0
@@ -47,7 +47,12 @@ Cready ready 0 10f
 
 .control
 set num_threads=1
-tran 20n 6250n
+
+* no transient operating point
+* It does not hold the .ic values, so a cell or flip-flop can start flipped.
+* An operating point that fails must stop the run instead.
+optran 1 1 1 0 10u 0
+tran 20n 4250n
 
 * state at measurement start, edge 9
 set tcheck = 2240n
@@ -55,13 +60,13 @@ meas tran rail_vddm find v(vddm) at=2240n
 meas tran rail_vddp find v(vddp) at=2240n
 .include "../netlists/slice_state.inc"
 
-* energy over edges 9 to 25
+* energy over edges 9 to 17
 let supply_w = -(v(vdd) * i(vdd_src) + v(vret) * i(vret_src))
 let column_w = v(vddp) * i(vcol_p) + v(vddm) * i(vcol_m)
-meas tran supply_j integ supply_w from=2250n to=6250n
-meas tran column_j integ column_w from=2250n to=6250n
-let active_uw = (supply_j + 15 * column_j) / 4e-6 * 1e6
-let column_share_uw = 16 * column_j / 4e-6 * 1e6
+meas tran supply_j integ supply_w from=2250n to=4250n
+meas tran column_j integ column_w from=2250n to=4250n
+let active_uw = (supply_j + 15 * column_j) / 2e-6 * 1e6
+let column_share_uw = 16 * column_j / 2e-6 * 1e6
 echo "active_uw is one simulated column scaled by sixteen, plus the simulated periphery"
 print column_share_uw
 print active_uw
@@ -70,6 +75,7 @@ print active_uw
 meas tran vdd_level find v(vdd) at=2240n
 let half_rail = vdd_level / 2
 .include "slice_power_checks.inc"
+rusage all
 .endc
 
 .end

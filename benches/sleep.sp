@@ -48,7 +48,15 @@ Cready ready 0 10f
 
 .control
 set num_threads=1
-tran 20n 12000n
+
+* no transient operating point
+* It does not hold the .ic values, so a cell or flip-flop can start flipped.
+* An operating point that fails must stop the run instead.
+optran 1 1 1 0 10u 0
+
+* VDDP decays by leakage once P_per is off, about 25 us at ff_hot, and the
+* column's currents follow it, so the run idles until the rails have settled.
+tran 20n 40000n 0 100n
 
 * state at measurement start, the last read before sleep
 set tcheck = 1990n
@@ -60,20 +68,60 @@ meas tran rail_vddp find v(vddp) at=1990n
 meas tran dout_before_sleep find v(dout0) at=1990n
 meas tran dout_in_sleep find v(dout0) at=11000n
 
-* leakage, averaged once the rails have settled
-meas tran supply_a  avg i(vdd_src)  from=10000n to=12000n
-meas tran retain_a  avg i(vret_src) from=10000n to=12000n
-meas tran column_ma avg i(vcol_m)   from=10000n to=12000n
-meas tran column_pa avg i(vcol_p)   from=10000n to=12000n
-meas tran vddm_sleep find v(vddm) at=12000n
-meas tran vddp_sleep find v(vddp) at=12000n
-let total_ua  = -(supply_a + retain_a) * 1e6
-let column_ua = (column_ma + column_pa) * 1e6
-let leakage_ua = total_ua + 15 * column_ua
-let cell_leak_pa = column_ma * 1e12 / 64
-print total_ua column_ua cell_leak_pa
-echo "leakage_ua is one simulated column scaled by sixteen, plus the simulated decoder, drivers, replica and header"
-print leakage_ua
+* rails at the end of sleep, and 5 us before
+meas tran vddm_sleep find v(vddm) at=40000n
+meas tran vddp_sleep find v(vddp) at=40000n
+meas tran vddm_early find v(vddm) at=35000n
+meas tran vddp_early find v(vddp) at=35000n
+
+* rail currents, averaged over the last 5 us and the 5 us before
+meas tran vdd_a         avg i(vdd_src)  from=35000n to=40000n
+meas tran vret_a        avg i(vret_src) from=35000n to=40000n
+meas tran column_vddp_a avg i(vcol_p)   from=35000n to=40000n
+meas tran column_vddm_a avg i(vcol_m)   from=35000n to=40000n
+meas tran vdd_early     avg i(vdd_src)  from=30000n to=35000n
+meas tran vret_early    avg i(vret_src) from=30000n to=35000n
+meas tran column_vddp_early avg i(vcol_p) from=30000n to=35000n
+meas tran column_vddm_early avg i(vcol_m) from=30000n to=35000n
+
+let vdd_ua         = -vdd_a * 1e6
+let vret_ua        = -vret_a * 1e6
+let column_vddp_ua = column_vddp_a * 1e6
+let column_vddm_ua = column_vddm_a * 1e6
+let cell_leak_pa   = column_vddm_a * 1e12 / 64
+print vddm_sleep vddp_sleep
+print vdd_ua vret_ua column_vddp_ua column_vddm_ua cell_leak_pa
+
+* scaling to sixteen columns
+* Current that the column returns into VDDP in sleep is not credited, because
+* with P_per off it flows to ground through the periphery and lowers no supply
+* current.
+let column_ua = column_vddm_ua
+if column_vddp_ua > 0
+  let column_ua = column_ua + column_vddp_ua
+end
+let column_early_ua = column_vddm_early * 1e6
+if column_vddp_early > 0
+  let column_early_ua = column_early_ua + column_vddp_early * 1e6
+end
+let leakage_early_ua = -(vdd_early + vret_early) * 1e6 + 15 * column_early_ua
+let leakage_now_ua   = vdd_ua + vret_ua + 15 * column_ua
+let leakage_drift_pct = 100 * (leakage_now_ua - leakage_early_ua) / leakage_now_ua
+let rail_drift_mv = 1000 * abs(vddp_sleep - vddp_early)
+if 1000 * abs(vddm_sleep - vddm_early) > rail_drift_mv
+  let rail_drift_mv = 1000 * abs(vddm_sleep - vddm_early)
+end
+print leakage_early_ua leakage_drift_pct rail_drift_mv
+echo "leakage_ua is vdd_ua plus vret_ua, which hold the simulated column, decoder, drivers, replica and header, plus 15 times the column (column_vddm_ua, and column_vddp_ua where positive)"
+
+* The figure is given only once both rails and the average have settled.
+if rail_drift_mv < 0.5 & abs(leakage_drift_pct) < 1
+  let leakage_ua = leakage_now_ua
+  print leakage_ua
+else
+  echo "Error: rails or leakage still moving at the end of sleep, no leakage_ua"
+end
+rusage all
 .endc
 
 .end

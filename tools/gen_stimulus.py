@@ -276,14 +276,14 @@ def sleep():
                + [f"* program of {len(program)} cycles from cycle {SLEEP_FIRST_COMMAND_CYCLE}"])
 
 
-# Power: alternating writes and reads on rows 48 to 55 after the start-up
-# search. The measured window is the 16 cycles from edge 9 to edge 25.
+# Power: alternating writes and reads on rows 48 to 51 after the start-up
+# search. The measured window is the 8 cycles from edge 9 to edge 17.
 POWER_FIRST_COMMAND_CYCLE = 6
 
 
 def power():
     program = [("write", 48, 1), ("write", 49, 0)]
-    for address in range(48, 56):
+    for address in range(48, 52):
         word = (address + 1) % 2
         program += [("write", address, word), ("read", address)]
     start = {address: checkerboard(address) ^ 0xFFFF for address in range(64)}
