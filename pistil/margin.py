@@ -2,10 +2,11 @@
 # margin.py -- read margin of a sense trip point
 # ==============================================================================
 
-import os
 import sys
 
 import numpy as np
+
+from pistil import in_run_folder
 
 # read_levels.txt: one "key value" pair a line, in volts
 SINGLE_KEYS = ("trip", "reset_trip")
@@ -85,20 +86,13 @@ def figures(levels):
 # Command line
 # ------------------------------------------------------------------------------
 
-def _located(name):
-    folder = os.environ.get("SIGNOFF_DIR")
-    if folder and not os.path.isabs(name):
-        return os.path.join(folder, name)
-    return name
-
-
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1:
         print("usage: python3 -m pistil.margin LEVEL_FILE", file=sys.stderr)
         return 2
 
-    path = _located(argv[0])
+    path = in_run_folder(argv[0])
     try:
         with open(path, encoding="ascii") as handle:
             levels = parse_levels(handle.read(), path)

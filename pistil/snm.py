@@ -2,10 +2,11 @@
 # snm.py -- hold static noise margin from butterfly curves
 # ==============================================================================
 
-import os
 import sys
 
 import numpy as np
+
+from pistil import in_run_folder
 
 ROOT2 = np.sqrt(2.0)
 MIN_POINTS = 3
@@ -135,13 +136,6 @@ def read_wrdata(path):
     return table[:, 0], table[:, 1]
 
 
-def _located(name):
-    folder = os.environ.get("SIGNOFF_DIR")
-    if folder and not os.path.isabs(name):
-        return os.path.join(folder, name)
-    return name
-
-
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 2:
@@ -149,8 +143,8 @@ def main(argv=None):
         return 2
 
     try:
-        vtc_a = read_wrdata(_located(argv[0]))
-        vtc_b = read_wrdata(_located(argv[1]))
+        vtc_a = read_wrdata(in_run_folder(argv[0]))
+        vtc_b = read_wrdata(in_run_folder(argv[1]))
         snm, lobe1, lobe2 = hold_snm(vtc_a, vtc_b)
     except (OSError, ValueError) as error:
         print(f"pistil.snm: {error}", file=sys.stderr)
