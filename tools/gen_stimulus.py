@@ -120,7 +120,7 @@ def checks(reads, first_cycle, bits, columns, simulated=lambda address, column: 
         "      let expected = floor(word / 2^$bit) % 2",
         "      let dout_level = -1",
         "      meas tran dout_level find v(dout$bit) at=$&check_time",
-        "      if dout_level < 0",
+        "      if dout_level < -0.5",
         "        let bit_errors = bit_errors + 1",
         "        echo \"Error: no DOUT$bit level at $&check_time s\"",
         "      else",
