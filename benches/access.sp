@@ -104,12 +104,15 @@ foreach cycle 9 10 11
     let dout_high = -1
     meas tran dout_low min v(dout$bit) from=$&fall_window to=$&next_window
     meas tran dout_high max v(dout$bit) from=$&fall_window to=$&next_window
-    let crossed = (dout_low < half_rail) & (dout_high > half_rail)
+    let crossed = 0
+    if dout_low < half_rail & dout_high > half_rail
+      let crossed = 1
+    end
     if clk_fall < 0 | dout_high < 0
       let extra_transitions = extra_transitions + 1
       echo "Error: no clock edge or no DOUT$bit level in cycle $cycle"
     end
-    if crossed
+    if crossed > 0
       let first_cross = -1
       let last_cross = -1
       meas tran first_cross when v(dout$bit)=$half_v cross=1 from=$&fall_window to=$&next_window
