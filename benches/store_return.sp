@@ -7,6 +7,11 @@
 .include "../netlists/array.sp"
 .include "../netlists/ctrl.sp"
 
+* tighter tolerance than the other benches
+* At reltol 5e-4 the whole macro stopped with "timestep too small" at ff_hot,
+* sf_cold and ss_cold (note on tolerance and solver).
+.options reltol=1e-4
+
 * supplies through their source resistance
 Vdd_src  vdd_src  0 {vdd}
 Rdd      vdd_src  vdd 1
