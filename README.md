@@ -29,16 +29,47 @@ The diagram shows one column in full; the other fifteen repeat it.
   │ PERB, CMP    (periphery)    │
   ▼              │              │
  inlatch ─────── rowdec ─────── WWL, RWL ──► 64 x 16 bitcell array
- ADDR WEN DIN    (clamped low                far row and far column as cells,
-                 while ACTB is high)          the rest as loads; tile16 later
+ ADDR WEN DIN,   (clamped low                far row and far column as cells,
+ READY (held     while ACTB is high)          the rest as loads; tile16 later
+ low by ACTB)
                                               │WBL/WBLB          │RBL
                                             wdrv            precharge, column footer
                                                             readbuf ◄─ TRIM[2:0]
  replica (4 read ports, strobe, midpoint, readbuf, compare) ──► STROBE ─► outlatch
-                                                            ─► NOR isolation ─► DOUT
+                                                     ─► NOR isolation (OUTEN) ─► DOUT
 ```
 
-## 2 Results
+## 2 Pins and timing
+
+Every input is captured on the rising clock edge by the macro's own flip-flops, READY among
+them. The clock high half precharges and decodes, and the low half evaluates a read or drives
+a write. The pins are listed below.
+
+| Pin | Direction | Function |
+|---|---|---|
+| CLK | in | 4 MHz clock; rising edge captures, low half evaluates |
+| RST_N | in | asynchronous reset, active low; periphery on, array on VDD, trim search, READY after the fifth edge |
+| SLEEP | in | sampled on the rising edge; high enters sleep, low wakes and searches again |
+| WEN | in | 1 writes, 0 reads; every cycle with READY captured high is a read or a write |
+| ADDR[5:0], DIN[15:0] | in | address and write data |
+| DOUT[15:0] | out | read data, changed at most once a read and held until the next; low while OUTEN is low |
+| READY | out | high while requests act; a request taken on an edge where READY is low does nothing |
+| VDD, VRET, VSS | supply | periphery and logic rail (0.55 to 0.65 V), retention rail (0.35 V), ground |
+
+The timing at the pins is given below. Setup and hold come from the flip-flop bench, which
+rebuilds the macro's clock path (the kit's clock buffer and the load of 24 flip-flops and
+the decoder) and drives the inputs through 2 kOhm. Access is timed from the falling edge
+that starts the read's evaluate half to the last DOUT bit at half supply.
+
+| Parameter | Value | Condition |
+|---|---|---|
+| Setup, inputs before the rising edge | 40 ns | ss_cold; the input flip-flops delay D to match the clock insertion |
+| Hold, inputs after the rising edge | 5 ns at most; 0.5 ns or less measured | every corner |
+| Read access from the falling edge | 120 ns at most (specification) | ss_cold, 0.55 V, 0 C |
+| Sleep entry | READY low 22 ns after edge S, array on VRET after S + 1, periphery off after S + 2 | edge S samples SLEEP high |
+| Wake | READY high after the sixth edge from the one that samples SLEEP low | |
+
+## 3 Results
 
 Each row below is a row of the specification. "CI run" is the run of `bash .ci/run` on a
 clean clone of the commit "Far row and far column as cells in the macro array" on 2026-12-21 (`signoff run signoff/pistil.toml`, schematic
@@ -70,20 +101,20 @@ reference at the strobe lies above the read buffer's trim range (design note on 
 The hold SNM ranges from 97.5 to 126.7 mV at ff_hot, 71.6 to 109.5 mV at fs_hot,
 118.6 to 139.1 mV at sf_cold, 117.6 to 142.2 mV at ss_cold and 103.1 to 133.3 mV at tt.
 
-## 3 Use
+## 4 Use
 
 Two commands set up and exercise a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make sim` | Builds the logic library and runs the store-and-return bench at tt, printing `bit_errors`; the run needs about 150 CPU minutes and the bench stops it at 45 (section 5) |
+| `make sim` | Builds the logic library and runs the store-and-return bench at tt, printing `bit_errors`; the run needs about 150 CPU minutes and the bench stops it at 45 (section 6) |
 | `make test` | Builds the logic library and runs the pytest suite (measurement code and the logic co-simulation) |
 
 `make devices` prints the channel-length table behind every size (doc/notes/device-lengths.md).
 `make netlists` regenerates the tile, array, macro, decoder and stimulus files from their
 generators in `tools/`; the generated files are committed and say so in their first lines.
 
-## 4 Tools
+## 5 Tools
 
 The project needs the machine's ngspice 45 (with the kit's OSDI models), Verilator for the
 d_cosim library, Python 3 with numpy, scipy and pytest, and `signoff`, the sign-off command
@@ -91,7 +122,7 @@ installed on this machine. `signoff run signoff/pistil.toml` judges the specific
 rows; its last line is the verdict, and only SIGNOFF PASS is signed off. Open items are
 listed in `signoff/pending`, which CI prints.
 
-## 5 Simulation cost
+## 6 Simulation cost
 
 The benches below were timed on this 8-core machine, one ngspice thread a run.
 
@@ -115,7 +146,7 @@ specification's aim of 30 minutes, and the store-and-return runs alone would tak
 than the 120-minute limit on a two-core machine; both are findings of the design review's
 CPU item that stay open (see `signoff/pending`).
 
-## 6 Repository
+## 7 Repository
 
 | Folder | Contents |
 |---|---|

@@ -15,8 +15,35 @@ output redirect. The late DOUT is the circuit's: at ss_cold the read path runs t
 kit's clock buffer, the decoder, the bitline, the replica strobe chain, the output
 flip-flop and a kit NOR2 on DOUT, all at 0.55 V, and it uses nearly the whole low phase.
 
-## 3 Status
+## 3 Fix
 
-Open. The measures are to be written with `fall=1` from a time just before the chosen
-edge, and the count with `gt`. The read path needs a budget per stage at ss_cold
-against the 120 ns limit before the strobe delay or the DOUT driver is changed.
+The bench now finds each edge with `fall=1` from a time just before it, times every DOUT bit
+of the two reads that move all sixteen bits (row 63, zeros, then row 62, ones), and takes
+the last bit as `tacc_ns`. Every bit must move exactly once in each of these reads and at
+most once in the read before them (`extra_transitions`), and every bit is checked at the
+end of its cycle (`bit_errors`). Each measure's vector is reset first, so a failed measure
+is an error and never an old value.
+
+## 4 Stage table at ss_cold
+
+The bench prints the stages of the read of row 63, bit 15, from the falling edge at half
+supply. The table below is from the run at ss_cold on the commit "Access bench: the crossing
+test as a conditional" (`signoff sim`, reltol 5e-4), against the plan's access budget.
+
+| Stage | From the falling edge | Budget |
+|---|---|---|
+| Far-end RWL63 at half supply | 32.4 ns | 25 ns |
+| RBL15 at half supply | 56.8 ns | |
+| Read buffer output at half supply | 68.2 ns | 70 ns with the line above (bitline below 0.1 V) |
+| Replica wordline at half supply | 43.4 ns | no later than the far RWL |
+| Replica detector | 81.9 ns | |
+| Strobe | 94.3 ns | |
+| Q15 | 106.1 ns | |
+| DOUT15 | 111.2 ns | 100 ns (strobe, latch and DOUT driver within 30 ns) |
+| Last DOUT bit (`tacc_ns`) | 115.4 ns | 100 ns on the schematic, 120 ns extracted |
+
+The row is met on the schematic (115.4 ns against 120 ns), but the plan's 100 ns on the
+schematic, which leaves 20 ns for extraction, is not. The replica wordline rises 11 ns after
+the far RWL, and the strobe comes 26 ns after the column's buffer has switched, so the strobe
+placement and the replica wordline are the first places to gain time, with the decoder's
+wordline rise second.
