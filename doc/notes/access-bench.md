@@ -24,6 +24,11 @@ most once in the read before them (`extra_transitions`), and every bit is checke
 end of its cycle (`bit_errors`). Each measure's vector is reset first, so a failed measure
 is an error and never an old value.
 
+Two slips of the new bench were met and mended on the way. A `let` with `&` gives no vector
+in ngspice, so the test whether a bit crossed half supply is a conditional. A DOUT level
+just below ground (-0.2 mV) was taken for a missing measure, so the sentinel is -1 V and the
+test is against -0.5 V.
+
 ## 4 Stage table at ss_cold
 
 The bench prints the stages of the read of row 63, bit 15, from the falling edge at half

@@ -29,6 +29,8 @@ its neighbour's word. At tt and ff_hot the same sequence passes with no error.
 
 ## 3 Fix
 
-The circuit must meet the hold time at the pins of at most 5 ns at ss_cold, with the clock
-insertion of the slice included, as R26 requires. The wake bench keeps its inputs changing
-5 ns after the edge and is run again at every corner once the input flip-flops hold.
+The input flip-flops now delay D into the master by about as much as the clock insertion,
+so the hold time at the pins is at most 0.5 ns at every corner (note on the input hold). The
+wake bench, with its inputs still changing 5 ns after the edge, then passes at ss_cold:
+first correct read 1.679 us after the rail switch, no data error (`signoff sim` on the
+commit "reltol 5e-4 with KLU for every bench").
