@@ -8,6 +8,11 @@
 .include "../netlists/rowload.sp"
 .include "../netlists/ctrl.sp"
 
+* tighter tolerance than the other benches
+* At reltol 5e-4 the run at tt stopped with "timestep too small" at 3.143 us
+* (note on tolerance and solver).
+.options reltol=1e-4
+
 * supplies through their source resistance
 Vdd_src  vdd_src  0 {vdd}
 Rdd      vdd_src  vdd 1
