@@ -38,7 +38,16 @@ switch. A maximum step of 2 ns at reltol 1e-3 did not remove them (power at sf_c
 stopped at 1.637 us, sleep at ss_cold at 2.527 us again). At reltol 5e-4 the same four
 slice decks ran to the end (power at sf_cold 1.678 uW, at fs_hot 2.215 uW, at tt and 0.5 V
 1.392 uW, each with 0 bit errors, and sleep at ss_cold), at about 10 % more time than at
-1e-3, so 5e-4 is used. Its figures are those of the CI run in the README.
+1e-3, so 5e-4 is the setting of the configuration. Its figures are those of the CI run in
+the README.
+
+Two decks still stop at 5e-4 and run at 1e-4, which each sets for itself with `.options`.
+The store-and-return run at 5e-4 went through at tt (0 errors in 62 checks, 1,852 s) but
+stopped at ff_hot at 275 ns, at sf_cold at 1.509 us and at ss_cold at 4.777 us. The power
+run at tt stopped at 3.143 us, where the same deck had run through at 1e-3 and at 1e-4
+(2.048 uW). The stops move with the tolerance and the corner and name no node, so they are
+taken as a weakness of the time-step control on these circuits, not of one block, and the
+cause stays open.
 
 KLU cut the matrix factoring to under a tenth of the load time. Restoring the XSPICE
 tolerance with `.option xtrtol=7` cut the cut-down store-and-return run to 101 timepoints
