@@ -72,38 +72,55 @@ that starts the read's evaluate half to the last DOUT bit at half supply.
 ## 3 Results
 
 Each row below is a row of the specification or of the project's own configuration, judged
-on the schematic netlists with fixed seeds 1 to 30 for the mismatch rows. The figures come
-from single-bench runs of `signoff sim` (or of its generated deck at another corner) on the
-commits named in the last column, made while the work went on; the whole CI run is the
-record that the pending list follows.
+on the schematic netlists with fixed seeds 1 to 30 for the mismatch rows. "CI run" is the run
+of `bash .ci/run` on a clean clone of the commit "Tolerance note: the two decks that run at
+1e-4" on 2026-12-22 with an empty HOME. It took 58 minutes of wall time (365 CPU minutes) on
+this 8-core machine, and its verdict was SIGNOFF OPEN: 13 of the 21 rows met, read_margin
+and the seven rows of the parts not built yet open, each in `signoff/pending`.
 
-| Row | Limit | Figure (worst) | Where | Status | Run |
-|---|---|---|---|---|---|
-| function_typical: store and return at tt | 0 bit errors | 0 of 62 checks | tt | met | "Store and return at reltol 1e-4" |
-| store_return: every corner | 0 bit errors | 0 of 62 checks at each of the five corners | all five | met | as above |
-| wake: rail switch to first correct read | at most 4 us | 1.679 us (1.606 to 1.679) | ss_cold | met | "reltol 5e-4 with KLU for every bench" |
-| wake_data (own row): words across a wake, READY and SLEEP edges | 0 errors | 0 | all five | met | as above |
-| wake: least VDDM from sleep to READY | at least 0.34 V (plan) | 0.3495 V | fs_hot | met | as above |
-| read_margin: after trim, least of 30 samples | at least 50 mV | 177.9 mV at ss_cold; at ff_hot sample 22 reads a 0 as 1 and gives no value | ss_cold, ff_hot | open (pending) | "Read margin: trip point from a DC sweep" and "Pending list" |
-| access: falling edge to the last DOUT bit | at most 120 ns | 115.4 ns | ss_cold | met on the schematic | "Access bench: the crossing test as a conditional" |
-| access_data, access_transitions (own rows) | 0 | 0 and 0 | ss_cold | met | as above |
-| sleep: leakage at 0.35 V | at most 1 uA | 0.494 uA | ff_hot | met | "reltol 5e-4 with KLU for every bench" |
-| power: 4 MHz, reads and writes in turn | at most 8 uW | 2.048 uW, 0 bit errors | tt | met | "Power at reltol 1e-4" |
-| low_supply (stretch) | 0 bit errors at 0.5 V | 0 | tt | met | as above |
-| rowdec_select (own row) | 0 wrong lines | 0 | all five | met | "reltol 5e-4" onwards |
-| input_hold, input_set (own rows) | 0 | 0 and 0 | all five | met | as above |
+| Row | Limit | Figure (worst) | Where | Status |
+|---|---|---|---|---|
+| function_typical: store and return at tt | 0 bit errors | 0 of 62 checks | tt | met |
+| store_return: every corner | 0 bit errors | 0 of 62 checks at each corner | all five | met |
+| wake: rail switch to first correct read | at most 4 us | 1.679 us (1.606 to 1.679) | ss_cold | met |
+| wake_data (own row): words across a wake, READY and SLEEP edges | 0 errors | 0 | all five | met |
+| read_margin: after trim, least of 30 samples | at least 50 mV | 167.2 mV least of the 129 runs that gave a value; 21 runs stopped with "timestep too small" | sf_cold, sample 11 | open (pending) |
+| read_margin_untrimmed (stretch) | printed | 182.3 mV least | fs_hot | printed |
+| retain: hold SNM at 0.35 V, least of 30 | at least 40 mV | 71.6 mV (71.6 to 142.3) | fs_hot, sample 26 | met |
+| access: falling edge to the last DOUT bit | at most 120 ns | 115.4 ns | ss_cold | met on the schematic |
+| access_data, access_transitions (own rows) | 0 | 0 and 0 | ss_cold | met |
+| sleep: leakage at 0.35 V | at most 1 uA | 0.494 uA | ff_hot | met |
+| power: 4 MHz, reads and writes in turn | at most 8 uW | 2.048 uW | tt | met |
+| low_supply (stretch) | 0 bit errors at 0.5 V | 0 | tt | met |
+| bitline_128 (stretch) | 0 bit errors at 0.55 V | 2 at tt, 0 at the other four corners | tt | missed |
+| rowdec_select (own row) | 0 wrong lines | 0 | all five | met |
+| input_hold, input_set (own rows) | 0 | 0 and 0 | all five | met |
+| model_access, logic_bench, logic_reset, flow rows | | not built | | open (pending) |
 
-The trim search still ends at code 0 with SAT set at every corner, and the strobe waits for
-the replica's full discharge; both are open items of the corner work (pending list). Every
-figure above was taken after the array n-well was tied to VDD (design note on the floating
-n-well).
+The read margin per corner is given below (CI run). The trim search ended at code 0 in every
+run that gave a value. Every run that gave no value stopped with "timestep too small", ngspice
+naming the cell node `xcol.xr0.q`.
+
+| Corner | Runs with a value | Least margin after trim | Least margin at the reset code |
+|---|---|---|---|
+| tt | 25 of 30 | 229.5 mV | 226.3 mV |
+| ss_cold | 23 of 30 | 177.6 mV | 258.7 mV |
+| ff_hot | 29 of 30 | 259.8 mV | 200.7 mV |
+| sf_cold | 23 of 30 | 167.2 mV | 235.0 mV |
+| fs_hot | 29 of 30 | 234.0 mV | 182.3 mV |
+
+The trim search still ends at code 0 with SAT set at every corner, in the wake runs too, and
+the strobe waits for the replica's full discharge; both are open items of the corner work
+(pending list). In the wake runs the least VDDM from the sleep edge to READY was 0.3495 V
+(fs_hot), against the plan's 0.34 V. Every figure above was taken after the array n-well was
+tied to VDD (design note on the floating n-well).
 
 The sleep figure is the VDD and VRET supply currents, which hold the simulated column,
 decoder, drivers, replica and header, plus fifteen times the column's current from VDDM and
 its current from VDDP where that is positive. It is taken over the last 5 us of a 40 us run,
-once VDDP has settled (14.7 mV at ff_hot); at ff_hot the parts are 48.8 nA from VDD, 25.0 nA
-from VRET and 28.0 nA from the column's VDDM (438 pA a cell), with 7.3 nA returned by the
-column into VDDP.
+once VDDP has settled (14.7 mV at ff_hot). In the CI run at ff_hot the parts were 48.8 nA
+from VDD, 25.0 nA from VRET and 28.0 nA from the column's VDDM (438 pA a cell), with 7.3 nA
+returned by the column into VDDP.
 
 ## 4 Use
 
@@ -111,7 +128,7 @@ Two commands set up and exercise a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make sim` | Builds the logic library and runs the store-and-return bench at tt, printing `bit_errors`; the run needs about 50 CPU minutes (section 6) |
+| `make sim` | Builds the logic library and runs the store-and-return bench at tt, printing `bit_errors`; the run needs about 52 CPU minutes (section 6) |
 | `make test` | Builds the logic library and runs the pytest suite (measurement code and the logic co-simulation) |
 
 `make devices` prints the channel-length table behind every size (doc/notes/device-lengths.md).
@@ -128,28 +145,29 @@ listed in `signoff/pending`, which CI prints.
 
 ## 6 Simulation cost
 
-The benches below were timed on this 8-core machine, one ngspice thread a run, with other
-runs sharing the cores. Each time is ngspice's own analysis time from `rusage all` (the
-netlist parsing of about 15 s comes on top), with the accepted and rejected timepoints. The
+The benches below were timed in the CI run on this 8-core machine, one ngspice thread a run
+and eight runs sharing the cores. Each time is ngspice's own analysis time from `rusage all`
+(netlist parsing of about 15 s comes on top), with the accepted and rejected timepoints. The
 plan's budget is beside it.
 
-| Bench | Scope | Runs in CI | Time a run | Timepoints | Plan's budget |
+| Bench | Scope | Runs in CI | Time a run | Timepoints (accepted, rejected) | Plan's budget |
 |---|---|---|---|---|---|
-| store_return | macro, start-up and 64 operations, reltol 1e-4 | 5 | 2,723 to 3,158 s (3,036 s at tt) | | 20 min |
-| wake | slice, 21 cycles | 5 | 294 to 356 s | 3,511 and 1,312 at ss_cold | 3 min |
-| read_margin | four cells, replica, three search and one read transient, two DC sweeps | 150 | 8 to 12 s | | 20 s |
+| store_return | macro, start-up and 64 operations, reltol 1e-4 | 5 | 2,870 to 3,448 s (3,125 s at tt) | 23,517 and 9,698 at tt | 20 min |
+| wake | slice, 21 cycles | 5 | 333 to 372 s | 3,798 and 1,461 at tt | 3 min |
+| read_margin | four cells, replica, search and read transients, two DC sweeps | 150 | 6 to 14 s | | 20 s |
 | retain | one cell, two DC sweeps | 150 | about 1 s | | 5 s |
-| access | macro, start-up and 7 cycles | 1 | 368 s | 2,156 and 854 | 5 min |
-| sleep | slice, 40 us | 1 | 197 s | 2,280 and 668 (reltol 1e-3) | 5 min |
-| power | slice, 17 cycles at 0.6 V (reltol 1e-4) and at 0.5 V | 2 | 393 s at 0.6 V | 5,226 and 2,120 | 5 min |
-| bitline_128 | four cells on a 128-cell column | 5 | 4 to 5 s | | 2 min |
-| rowdec_unit | decoder, 130 cycles over all addresses | 5 | 165 to 184 s | | |
-| inlatch_unit | flip-flops on the macro's clock path | 5 | 51 to 63 s | | |
+| access | macro, start-up and 7 cycles | 1 | 404 s | 2,156 and 854 | 5 min |
+| sleep | slice, 40 us | 1 | 203 s | 2,744 and 897 | 5 min |
+| power | slice, 17 cycles at 0.6 V and at 0.5 V, reltol 1e-4 | 2 | 421 s and 412 s | 5,226 and 2,120 at 0.6 V | 5 min |
+| bitline_128 | four cells on a 128-cell column | 5 | 2 to 3 s | | 2 min |
+| rowdec_unit | decoder, 130 cycles over all addresses | 5 | 226 to 263 s | 10,308 and 2,177 at tt | |
+| inlatch_unit | flip-flops on the macro's clock path | 5 | 43 to 59 s | 2,635 and 133 at tt | |
 
-The store-and-return run misses its budget by about 2.5 times, and the wake run by about
-twice: both stand in the pending list. The run needs reltol 1e-4, where 5e-4 stops with
-"timestep too small" at three corners (design note on tolerance and solver); at 5e-4 the tt
-run took 1,852 s. The measured wall time of the whole CI run is given with its results.
+The store-and-return run misses its budget by about 2.6 times and the wake run by about 2
+times, and the CI run (58 minutes) misses the specification's 30-minute aim; all three stand
+in the pending list. The store-and-return run needs reltol 1e-4, because at 5e-4 it stopped
+with "timestep too small" at three corners (design note on tolerance and solver); at 5e-4 the
+tt run took 1,852 s.
 
 ## 7 Repository
 

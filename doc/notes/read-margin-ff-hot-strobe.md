@@ -2,9 +2,11 @@
 
 ## 1 Failure
 
-In the 30-sample read-margin run at ff_hot (`signoff sim` on the commit "Pending list for
-the open rows and findings"), sample 22 reads row 3, which holds 0, as 1 at the searched
-code, so the run gives no margin. The other 29 samples read every row right.
+In the 30-sample read-margin run at ff_hot with reltol 1e-3 (`signoff sim` on the commit
+"Read margin: trip point from a DC sweep"), sample 22 reads row 3, which holds 0, as 1 at the
+searched code, so the run gives no margin. The other 29 samples read every row right. In the
+CI run at reltol 5e-4 the same sample read every row right (margin above 259 mV), so the
+read sits on the edge of the strobe timing rather than well past it.
 
 ## 2 Cause
 
@@ -21,5 +23,5 @@ pull-down, slows the buffer further.
 ## 3 Fix
 
 Open, with the strobe and calibration repairs of the corner work: the strobe must be placed
-from the weakest sampled cell's buffer output, not from the replica bitline alone. The row
-stays in the pending list.
+from the weakest sampled cell's buffer output, not from the replica bitline alone
+(`strobe_placement` in the pending list).
