@@ -5,6 +5,11 @@
 
 .include "../netlists/column4.sp"
 
+* tighter tolerance than the other benches
+* At reltol 5e-4, 21 of 150 runs stopped with "timestep too small" at a cell
+* node (note on the read-margin time-step stops).
+.options reltol=1e-4
+
 * one column: four real cells, the other sixty as loads
 Xcol rwl0 rwl1 rwl2 rwl3 wbl wblb rbl vgc vdd vdd 0 column4
 

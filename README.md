@@ -84,8 +84,8 @@ and the seven rows of the parts not built yet open, each in `signoff/pending`.
 | store_return: every corner | 0 bit errors | 0 of 62 checks at each corner | all five | met |
 | wake: rail switch to first correct read | at most 4 us | 1.679 us (1.606 to 1.679) | ss_cold | met |
 | wake_data (own row): words across a wake, READY and SLEEP edges | 0 errors | 0 | all five | met |
-| read_margin: after trim, least of 30 samples | at least 50 mV | 167.2 mV least of the 129 runs that gave a value; 21 runs stopped with "timestep too small" | sf_cold, sample 11 | open (pending) |
-| read_margin_untrimmed (stretch) | printed | 182.3 mV least | fs_hot | printed |
+| read_margin: after trim, least of 30 samples | at least 50 mV | 167.4 mV least of the 149 runs that gave a value; sf_cold sample 12 stopped with "timestep too small" | sf_cold, sample 11 | open (pending) |
+| read_margin_untrimmed (stretch) | printed | 187.3 mV least | fs_hot | printed |
 | retain: hold SNM at 0.35 V, least of 30 | at least 40 mV | 71.6 mV (71.6 to 142.3) | fs_hot, sample 26 | met |
 | access: falling edge to the last DOUT bit | at most 120 ns | 115.4 ns | ss_cold | met on the schematic |
 | access_data, access_transitions (own rows) | 0 | 0 and 0 | ss_cold | met |
@@ -97,17 +97,19 @@ and the seven rows of the parts not built yet open, each in `signoff/pending`.
 | input_hold, input_set (own rows) | 0 | 0 and 0 | all five | met |
 | model_access, logic_bench, logic_reset, flow rows | | not built | | open (pending) |
 
-The read margin per corner is given below (CI run). The trim search ended at code 0 in every
-run that gave a value. Every run that gave no value stopped with "timestep too small", ngspice
-naming the cell node `xcol.xr0.q`.
+The read margin per corner is given below. In the CI run the bench ran at reltol 5e-4, and 21
+of its 150 runs stopped with "timestep too small" at the cell node `xcol.xr0.q` (least margin
+167.2 mV over the 129 that gave a value). The deck now sets reltol 1e-4, and the figures below
+are from `signoff sim` with 30 samples at each corner on the commit "Read margin at reltol
+1e-4", after the CI run. The trim search ended at code 0 in every run.
 
 | Corner | Runs with a value | Least margin after trim | Least margin at the reset code |
 |---|---|---|---|
-| tt | 25 of 30 | 229.5 mV | 226.3 mV |
-| ss_cold | 23 of 30 | 177.6 mV | 258.7 mV |
-| ff_hot | 29 of 30 | 259.8 mV | 200.7 mV |
-| sf_cold | 23 of 30 | 167.2 mV | 235.0 mV |
-| fs_hot | 29 of 30 | 234.0 mV | 182.3 mV |
+| tt | 30 of 30 | 229.9 mV | 234.9 mV |
+| ss_cold | 30 of 30 | 177.9 mV | 254.2 mV |
+| ff_hot | 30 of 30 | 260.0 mV | 207.3 mV |
+| sf_cold | 29 of 30 (sample 12 stopped) | 167.4 mV | 240.3 mV |
+| fs_hot | 30 of 30 | 234.3 mV | 187.3 mV |
 
 The trim search still ends at code 0 with SAT set at every corner, in the wake runs too, and
 the strobe waits for the replica's full discharge; both are open items of the corner work
@@ -154,7 +156,7 @@ plan's budget is beside it.
 |---|---|---|---|---|---|
 | store_return | macro, start-up and 64 operations, reltol 1e-4 | 5 | 2,870 to 3,448 s (3,125 s at tt) | 23,517 and 9,698 at tt | 20 min |
 | wake | slice, 21 cycles | 5 | 333 to 372 s | 3,798 and 1,461 at tt | 3 min |
-| read_margin | four cells, replica, search and read transients, two DC sweeps | 150 | 6 to 14 s | | 20 s |
+| read_margin | four cells, replica, search and read transients, two DC sweeps (reltol 5e-4 in the CI run, 1e-4 since) | 150 | 6 to 14 s | | 20 s |
 | retain | one cell, two DC sweeps | 150 | about 1 s | | 5 s |
 | access | macro, start-up and 7 cycles | 1 | 404 s | 2,156 and 854 | 5 min |
 | sleep | slice, 40 us | 1 | 203 s | 2,744 and 897 | 5 min |

@@ -18,7 +18,7 @@ is pulled below ground when RWL0 falls (note on the read-margin operating point)
 
 ## 3 Fix
 
-Open. The next step is to run the read-margin deck at reltol 1e-4, as the store-and-return
-and power decks already are, and to check that all 150 runs then give a value; at 1e-4 a run
-took about 10 s, within the plan's 20 s. The row stays in the pending list with the figure
-of the runs that gave one.
+The read-margin deck now sets reltol 1e-4 for itself, as the store-and-return and power
+decks do. With 30 samples at each corner (`signoff sim` on the commit "Read margin at reltol
+1e-4") 149 of the 150 runs give a value; sf_cold sample 12 still stops, at 523 ns on the same
+node, so the cause stays open and the row stays in the pending list.
