@@ -140,8 +140,9 @@ each finding in the same form as above.
      - Every flip-flop starts from ``.ic``, so the operating point converges
        by dynamic gmin stepping; the transient operating point is switched
        off in every deck. ``method=gear reltol=5e-4`` with KLU for every
-       bench and 1e-4 for the store-and-return run, where 1e-3 and 5e-4
-       stop with "timestep too small" (note on the tolerance and solver).
+       bench and 1e-4 for the store-and-return, power and read-margin runs,
+       where 5e-4 stops with "timestep too small" (note on the tolerance and
+       solver).
        The sequence is 64 operations after start-up. The run still needs
        more than its 20 CPU minutes.
      - ``store_return`` at five corners, with its CPU time in the README's

@@ -41,7 +41,8 @@ slice decks ran to the end (power at sf_cold 1.678 uW, at fs_hot 2.215 uW, at tt
 1e-3, so 5e-4 is the setting of the configuration. Its figures are those of the CI run in
 the README.
 
-Two decks still stop at 5e-4 and run at 1e-4, which each sets for itself with `.options`.
+Three decks still stop at 5e-4 and run at 1e-4, which each sets for itself with `.options`:
+store_return, power and read_margin (note on the read-margin time-step stops).
 The store-and-return run at 5e-4 went through at tt (0 errors in 62 checks, 1,852 s) but
 stopped at ff_hot at 275 ns, at sf_cold at 1.509 us and at ss_cold at 4.777 us. The power
 run at tt stopped at 3.143 us, where the same deck had run through at 1e-3 and at 1e-4
