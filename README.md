@@ -97,6 +97,19 @@ and the seven rows of the parts not built yet open, each in `signoff/pending`.
 | input_hold, input_set (own rows) | 0 | 0 and 0 | all five | met |
 | model_access, logic_bench, logic_reset, flow rows | | not built | | open (pending) |
 
+The rows that hold at every corner are given per corner below (CI run). The store-and-return
+figure counts wrong bits in 62 checks (bit 15 of the sixteen tile rows in each of the four
+read passes, and all sixteen bits of row 63); the wake figure is the first correct read after
+the rail switch, with the trim code and SAT after the wake search.
+
+| Corner | store_return bit errors | wake first read | wake trim code, SAT | wake_data errors | retain, least of 30 |
+|---|---|---|---|---|---|
+| tt | 0 | 1.616 us | 0, set | 0 | 103.1 mV |
+| ss_cold | 0 | 1.679 us | 0, set | 0 | 117.6 mV |
+| ff_hot | 0 | 1.606 us | 0, set | 0 | 97.5 mV |
+| sf_cold | 0 | 1.637 us | 0, set | 0 | 118.6 mV |
+| fs_hot | 0 | 1.619 us | 0, set | 0 | 71.6 mV |
+
 The read margin per corner is given below. In the CI run the bench ran at reltol 5e-4, and 21
 of its 150 runs stopped with "timestep too small" at the cell node `xcol.xr0.q` (least margin
 167.2 mV over the 129 that gave a value). The deck now sets reltol 1e-4, and the figures below
