@@ -98,8 +98,8 @@ and the seven rows of the parts not built yet open, each in `signoff/pending`.
 | model_access, logic_bench, logic_reset, flow rows | | not built | | open (pending) |
 
 The rows that hold at every corner are given per corner below (CI run). The store-and-return
-figure counts wrong bits in 62 checks (bit 15 of the sixteen tile rows in each of the four
-read passes, and all sixteen bits of row 63); the wake figure is the first correct read after
+figure counts wrong bits in 62 checks (bit 15 of rows 48 to 62 and all sixteen bits of row
+63, in each of the two read passes); the wake figure is the first correct read after
 the rail switch, with the trim code and SAT after the wake search.
 
 | Corner | store_return bit errors | wake first read | wake trim code, SAT | wake_data errors | retain, least of 30 |
