@@ -36,11 +36,15 @@ def checkerboard(address, bits=16):
     return sum(1 << bit for bit in range(bits) if (address + bit) % 2)
 
 
+def inverse_checkerboard(address):
+    """The word every bench's cells start from (netlists/*_ic.inc)."""
+    return checkerboard(address) ^ 0xFFFF
+
+
 def store_return_program():
-    inverse = lambda address: checkerboard(address) ^ 0xFFFF
     program = [("write", address, checkerboard(address)) for address in TILE_ROWS]
     for address in TILE_ROWS:
-        program += [("read", address), ("write", address, inverse(address))]
+        program += [("read", address), ("write", address, inverse_checkerboard(address))]
     program += [("read", address) for address in TILE_ROWS]
     return program
 
@@ -143,7 +147,7 @@ def store_return(top, columns):
     program = store_return_program()
     bits = len(columns)
     # The array starts from the inverse checkerboard, so every write flips a cell.
-    start = {address: checkerboard(address) ^ 0xFFFF for address in TILE_ROWS}
+    start = {address: inverse_checkerboard(address) for address in TILE_ROWS}
     reads = expected_reads(program, start)
     first = FIRST_COMMAND_CYCLE
     write_text(f"benches/{top}_store_return_pins.inc", "store-and-return pin waveforms",
@@ -192,8 +196,8 @@ def wake():
                     for index in range(len(program))]
     edge = lambda index: index * PERIOD_NS
 
-    # The array starts from the inverse checkerboard, so even rows hold 1.
-    words = {address: (address + 1) % 2 for address in range(WAKE_ROWS)}
+    # The slice's column is column 0, so its cells start from bit 0 of each word.
+    words = {address: inverse_checkerboard(address) & 1 for address in range(WAKE_ROWS)}
     for step in WAKE_STORES + [WAKE_SLEEP_EDGE_WRITE]:
         words[step[1]] = step[2]
     cell_time = edge(search_ready_edge + 1) - CHECK_BEFORE_EDGE_NS
@@ -286,7 +290,7 @@ def power():
     for address in range(48, 52):
         word = (address + 1) % 2
         program += [("write", address, word), ("read", address)]
-    start = {address: checkerboard(address) ^ 0xFFFF for address in range(64)}
+    start = {address: inverse_checkerboard(address) for address in range(64)}
     reads = expected_reads(program, start)
     write_text("benches/slice_power_pins.inc", "power pin waveforms",
                sources(program, POWER_FIRST_COMMAND_CYCLE, 1)
@@ -302,7 +306,7 @@ ACCESS_FIRST_COMMAND_CYCLE = 6
 
 def access():
     program = [("write", 62, 0xFFFF), ("write", 63, 0x0000), ("read", 62), ("read", 63), ("read", 62)]
-    start = {address: checkerboard(address) ^ 0xFFFF for address in TILE_ROWS}
+    start = {address: inverse_checkerboard(address) for address in TILE_ROWS}
     reads = expected_reads(program, start)
     write_text("benches/macro_access_pins.inc", "access pin waveforms",
                sources(program, ACCESS_FIRST_COMMAND_CYCLE, 16)
