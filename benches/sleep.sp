@@ -46,6 +46,8 @@ Cready ready 0 10f
 .save i(vdd_src) i(vret_src) i(vcol_p) i(vcol_m)
 .include "../netlists/slice_save.inc"
 
+.csparam retention = {vret}
+
 .control
 set num_threads=1
 
@@ -56,7 +58,7 @@ optran 1 1 1 0 10u 0
 
 * VDDP decays by leakage once P_per is off, about 25 us at ff_hot, and the
 * column's currents follow it, so the run idles until the rails have settled.
-tran 20n 40000n 0 100n
+tran 20n 50000n 0 100n
 
 * state at measurement start, the last read before sleep
 set tcheck = 1990n
@@ -69,20 +71,20 @@ meas tran dout_before_sleep find v(dout0) at=1990n
 meas tran dout_in_sleep find v(dout0) at=11000n
 
 * rails at the end of sleep, and 5 us before
-meas tran vddm_sleep find v(vddm) at=40000n
-meas tran vddp_sleep find v(vddp) at=40000n
-meas tran vddm_early find v(vddm) at=35000n
-meas tran vddp_early find v(vddp) at=35000n
+meas tran vddm_sleep find v(vddm) at=50000n
+meas tran vddp_sleep find v(vddp) at=50000n
+meas tran vddm_early find v(vddm) at=45000n
+meas tran vddp_early find v(vddp) at=45000n
 
 * rail currents, averaged over the last 5 us and the 5 us before
-meas tran vdd_a         avg i(vdd_src)  from=35000n to=40000n
-meas tran vret_a        avg i(vret_src) from=35000n to=40000n
-meas tran column_vddp_a avg i(vcol_p)   from=35000n to=40000n
-meas tran column_vddm_a avg i(vcol_m)   from=35000n to=40000n
-meas tran vdd_early     avg i(vdd_src)  from=30000n to=35000n
-meas tran vret_early    avg i(vret_src) from=30000n to=35000n
-meas tran column_vddp_early avg i(vcol_p) from=30000n to=35000n
-meas tran column_vddm_early avg i(vcol_m) from=30000n to=35000n
+meas tran vdd_a         avg i(vdd_src)  from=45000n to=50000n
+meas tran vret_a        avg i(vret_src) from=45000n to=50000n
+meas tran column_vddp_a avg i(vcol_p)   from=45000n to=50000n
+meas tran column_vddm_a avg i(vcol_m)   from=45000n to=50000n
+meas tran vdd_early     avg i(vdd_src)  from=40000n to=45000n
+meas tran vret_early    avg i(vret_src) from=40000n to=45000n
+meas tran column_vddp_early avg i(vcol_p) from=40000n to=45000n
+meas tran column_vddm_early avg i(vcol_m) from=40000n to=45000n
 
 let vdd_ua         = -vdd_a * 1e6
 let vret_ua        = -vret_a * 1e6
@@ -114,8 +116,14 @@ end
 print leakage_early_ua leakage_drift_pct rail_drift_mv
 echo "leakage_ua is vdd_ua plus vret_ua, which hold the simulated column, decoder, drivers, replica and header, plus 15 times the column (column_vddm_ua, and column_vddp_ua where positive)"
 
-* The figure is given only once both rails and the average have settled.
-if rail_drift_mv < 0.5 & abs(leakage_drift_pct) < 1
+* The figure is given only once both rails and the average have settled, and
+* only with the array on the retention rail, where the specification sets it.
+let vddm_offset_mv = 1000 * (vddm_sleep - retention)
+print vddm_offset_mv
+if abs(vddm_offset_mv) > 20
+  echo "Error: VDDM is not on the retention rail in sleep, no leakage_ua"
+end
+if rail_drift_mv < 0.5 & abs(leakage_drift_pct) < 1 & abs(vddm_offset_mv) <= 20
   let leakage_ua = leakage_now_ua
   print leakage_ua
 else

@@ -162,16 +162,27 @@ each finding in the same form as above.
      - The midpoint reference sits off the midpoint and the search ends at
        code 0 with SAT at every corner.
      - serious
-     - Open. The reference and the trim range are re-centred with the
-       corners.
-     - ``read_margin`` prints the reference at the strobe; pending.
+     - Open. A divider inside the capacitor model's range brought the
+       reference within 7 mV of the midpoint, but the compares that let the
+       buffer settle made the slice and the macro stop in the search
+       cycles, so it did not land (note on the replica strobe and trim).
+     - ``read_margin`` prints the reference and the midpoint of the
+       replica's levels at capture in every search cycle (rows
+       ``reference_error``, ``trim_saturation``, ``trim_spare_top``,
+       ``trim_spare_bottom``, 30 samples at five corners) and ``wake``
+       prints SAT (row ``wake_saturation``); the ones still missed are
+       pending.
    * - R16
      - The strobe waits for the replica's full discharge; DOUT at ss_cold
        lands 116 ns after the falling edge.
      - serious
-     - Open. The replica wordline and the strobe placement are reworked with
-       the corners, from the stage table at ss_cold.
-     - ``access`` at ss_cold; pending.
+     - Open. Three replica designs that turned the replica wordline off
+       with the strobe were tried and none tracked the cell from ss_cold to
+       ff_hot (note on the replica strobe and trim). The read-margin bench's
+       wordlines now come from a copy of the decoder's read path.
+     - ``read_margin`` prints the strobe against the sample's own 0.1 V
+       discharge (row ``strobe_slack``, 30 samples at ss_cold); ``access``
+       at ss_cold against 100 ns (row ``access_schematic``); pending.
    * - R17
      - A request on the edge where READY changes acts on the wrong side of
        it.
@@ -184,8 +195,9 @@ each finding in the same form as above.
      - The sleep figure scales a periphery rail that is only half off.
      - minor
      - The sleep bench prints the current of each rail and VDDP in sleep, and
-       says how the figure is scaled.
-     - ``sleep`` at ff_hot.
+       says how the figure is scaled. It gives the figure only with VDDM on
+       the retention rail.
+     - ``sleep`` at ff_hot; the README's sleep paragraph gives the parts.
    * - R19
      - A cell started on the wrong side passes the state check, which
        measured separation only.
@@ -222,14 +234,18 @@ each finding in the same form as above.
    * - R24
      - The search compares against a reference that is still moving.
      - serious
-     - Open, with R15.
-     - Pending.
+     - Open, with R15. A compare latch open for the evaluate half and a
+       set-only latch were tried (note on the replica strobe and trim).
+     - ``read_margin`` prints the compare's input at the strobe and its
+       output where the logic reads it; rows as R15; pending.
    * - R25
      - The macro run with the drawn tile overruns its budget.
      - serious
-     - The tile joins the macro runs with the layout; each bench's time
-       limit follows its measured time.
-     - The README's cost table.
+     - The tile is drawn and extracted and passes its own bench; it has not
+       joined the macro runs yet. Each bench's time limit follows its
+       measured time.
+     - ``signoff/tile.toml`` (``tile_rw`` at five corners on the extracted
+       tile); the README's cost table; macro run pending.
    * - R26
      - At ss_cold the input flip-flops take the next cycle's inputs, so
        every operation runs one cycle early.
@@ -267,15 +283,18 @@ Each was checked against the design and the benches; the table keeps those that 
      - A write may need more than the 125 ns wordline pulse in a weak
        mismatch cell at sf_cold or ss_cold.
      - serious
-     - Open. A fixed-seed mismatch run of the write comes with the corners;
-       the rule is in the write driver's description.
-     - Pending (``write_mismatch``).
+     - A bench writes both values into two mismatch cells through the real
+       write driver and a wordline driver of the decoder's depth.
+     - ``write_mismatch`` (rows ``write_time``, ``write_slack``,
+       ``write_data``), 30 samples at sf_cold and ss_cold.
    * - R29
      - The replica strobe follows an average cell, and starts from the
        clock while the far RWL rises later.
      - serious
-     - Open, with R16.
-     - Pending.
+     - Open, with R16. The read-margin bench's wordlines follow the
+       decoder's read path, so the strobe is judged against the real
+       wordline timing.
+     - ``read_margin`` (row ``strobe_slack``); pending.
    * - R30
      - A request made while READY is low can still write, because READY
        gates the row enables live.

@@ -85,9 +85,6 @@ def tile16():
     for row in range(16):
         for column in range(16):
             lines.append(f"Xr{row}c{column} WWL{row} WBL{column} WBLB{column} RWL{row} RBL{column} VGC{column} VDDM VNW VSS bitcell")
-    lines += ["", "* estimated wiring, dropped once the tile is extracted"]
-    lines += wordline_wiring(range(16), 16)
-    lines += bitline_wiring(range(16), 16)
     lines += ["", ".ends tile16", ""]
     write("cells/tile16.sp", "\n".join(lines))
 

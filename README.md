@@ -11,10 +11,10 @@ searched at start-up against a replica column of four read ports. A PMOS header 
 the array between VDD and VRET, and a third switch turns the periphery rail off in sleep.
 
 This release is the first cut: every block is a transistor circuit at schematic level with
-estimated wiring, the control logic runs as SystemVerilog through ngspice's d_cosim, and no
-block is drawn yet. In the whole-circuit benches the far column (64 cells) and the far row
-(16 cells) are transistor cells and every other cell is a collapsed transistor load; the
-16 x 16 tile (`cells/tile16.sp`) joins the macro runs once it is drawn and extracted.
+estimated wiring, the control logic runs as SystemVerilog through ngspice's d_cosim, and only
+the 16 x 16 tile of bit cells is drawn (section 3.2). In the whole-circuit benches the far
+column (64 cells) and the far row (16 cells) are transistor cells and every other cell is a
+collapsed transistor load; the extracted tile has not joined the macro runs yet.
 
 ## 1 Block diagram
 
@@ -132,10 +132,80 @@ tied to VDD (design note on the floating n-well).
 
 The sleep figure is the VDD and VRET supply currents, which hold the simulated column,
 decoder, drivers, replica and header, plus fifteen times the column's current from VDDM and
-its current from VDDP where that is positive. It is taken over the last 5 us of a 40 us run,
+its current from VDDP where that is positive. It is taken over the last 5 us of a 50 us run,
 once VDDP has settled (14.7 mV at ff_hot). In the CI run at ff_hot the parts were 48.8 nA
 from VDD, 25.0 nA from VRET and 28.0 nA from the column's VDDM (438 pA a cell), with 7.3 nA
 returned by the column into VDDP.
+
+### 3.1 Rows added since that CI run
+
+The rows below were added after the CI run. Their figures come from `signoff sim
+signoff/pistil.toml BENCH --corner C` on the working tree of the commit "Corner work:
+write under mismatch, trim and strobe rows, drawn tile, sleep fault", with fixed seeds 1 to
+30. The read-margin bench now drives its wordlines through a copy of the decoder's read
+path and holds its step to 1 ns, so its figures replace the read-margin table above.
+
+| Row | Limit | Figure (worst) | Where | Status |
+|---|---|---|---|---|
+| read_margin: after trim, least of 30 | at least 50 mV | 163.6 mV; 30 of 30 runs give a value at every corner | sf_cold, sample 8 | met |
+| read_margin_fast_low (own row): the same at ff and 0.55 V | at least 50 mV | 162.8 mV | ff_hot at 0.55 V, sample 11 | met |
+| reference_error (own row): reference against the midpoint of the replica's levels at capture | at most 10 mV | 20.5 to 35.4 mV | ff_hot | missed (pending) |
+| trim_saturation (own row): SAT after the search | 0 | set in every run | all five | missed (pending) |
+| trim_spare_top, trim_spare_bottom (own rows): a code left at each end of the range | at least 0 mV | top -70.9 mV (fs_hot), bottom 5.5 mV least (sf_cold) | | top missed (pending), bottom met |
+| strobe_slack (own row): strobe after the sample's own cell reaches 0.1 V | at least 0 ns | 17.4 ns | ss_cold, sample 26 | met |
+| write_time, write_slack, write_data (own rows): write of a mismatch cell | at most 125 ns; at least 0 ns; 0 | 13.5 ns; 104.1 ns; 0 | ss_cold, sample 2 and 30 | met |
+| access_schematic (own row): access on the schematic | at most 100 ns | 115.4 ns (CI run) | ss_cold | missed (pending) |
+| wake_saturation (own row): SAT after the wake search | 0 | set at every corner (CI run) | all five | missed (pending) |
+| tile_store_return (tile configuration): extracted tile, both patterns | 0 bit errors | 0 | all five | met on the extracted tile |
+
+The write bench writes both values into two mismatch cells on the bitlines of a column,
+through the real write driver and a wordline driver of the decoder's depth, and times each
+write from the wordline at half supply to the crossing of the cell's nodes. The slowest of 30
+was 13.5 ns at ss_cold and 4.0 ns at sf_cold against the shortest wordline pulse measured in
+the same runs, 115.4 ns. The trim and strobe rows are open items (note on the replica strobe
+and trim).
+
+The planted circuit fault draws the bit cell's storage pull-downs at 0.5 um instead of
+0.13 um (`tests/faults/long_cell_pulldown.patch`); the reverse short-channel effect raises
+the cell's leakage about fivefold, and the sleep row at ff_hot reads 2.37 uA against its
+1 uA limit (0.494 uA without the patch). The planted layout fault leaves out the tile's well
+tie (`tests/faults/tile_well_tie.patch`), and the tile's LVS finds the PMOS bodies unconnected.
+
+### 3.2 Drawn tile
+
+The 16 x 16 tile is drawn by a Magic script on the kit's device generators
+(`layout/tile16.tcl`, built by `make layout` into `build/layout/tile16.gds`). The bit cell is
+drawn once as one row of devices and stepped. Odd columns are mirrored, so that neighbours
+share the n-well and the ties on the cell edge, and odd rows are mirrored, so that pairs share
+the VSS rail. In the cell the two pull-downs share their VSS contact, the two pull-ups their
+VDDM contact and the read stack its inner nodes. The picture shows the lower left corner of the
+tile, two cells by two rows (`doc/plots/tile16.png`, written by `tools/plot_tile16.py`).
+
+![Lower left corner of the drawn tile](doc/plots/tile16.png)
+
+The drawn figures are given below, from `signoff run signoff/tile.toml` (DRC, LVS and
+extraction) on the commit that added the tile.
+
+| Figure | Value |
+|---|---|
+| Bit cell | 13.2 um x 5.61 um, 74.1 um² |
+| Tile, on the step grid | 211.2 um x 89.76 um, 18,957 um² |
+| Tile, bounding box (ties and rails reach past the grid) | 211.76 um x 90.05 um, 19,069 um² |
+| DRC, kit's KLayout deck | no violation |
+| LVS, Magic extraction and netgen | 2,560 devices and 99 ports match |
+| Extracted wiring capacitance | 7,073 fF; each RWL 104 fF, WWL 66 fF, RBL 24 fF, WBL 21 fF, WBLB 23 fF |
+
+The tile_rw bench drives the extracted tile at its own ports. It writes the checkerboard into
+all 256 cells, holds them for two cycles with VDDM on VRET, reads every row through
+precharged read bitlines, then writes and reads the inverse, all at 4 MHz. Each read compares
+RBL with half the supply 225 ns into the cycle (512 reads). With `signoff sim
+signoff/tile.toml tile_rw` at each corner it gave 0 bit errors at tt, ss_cold, ff_hot, sf_cold
+and fs_hot.
+
+The drawn cell is far larger than the 3.0 um x 2.0 um that the schematic levels assume, and its
+wiring per cell is 6.5 fF on RWL, 4.1 fF on WWL and 1.5 fF on RBL, against the 0.6 fF and
+0.4 fF estimated. The macro's access and strobe timing have not been run with it yet, and the
+macro's store-and-return run does not use the extracted tile yet (pending list).
 
 ## 4 Use
 
@@ -145,6 +215,7 @@ Two commands set up and exercise a fresh machine:
 |---|---|
 | `make sim` | Builds the logic library and runs the store-and-return bench at tt, printing `bit_errors`; the run needs about 52 CPU minutes (section 6) |
 | `make test` | Builds the logic library and runs the pytest suite (measurement code and the logic co-simulation) |
+| `make layout` | Draws the 16 x 16 tile with Magic into `build/layout/tile16.gds` (part of `make all`) |
 
 `make devices` prints the channel-length table behind every size (doc/notes/device-lengths.md).
 `make netlists` regenerates the tile, array, macro, decoder and stimulus files from their
@@ -152,9 +223,9 @@ generators in `tools/`; the generated files are committed and say so in their fi
 
 ## 5 Tools
 
-The project needs the machine's ngspice 45 (with the kit's OSDI models), Verilator for the
-d_cosim library, Python 3 with numpy, scipy and pytest, and `signoff`, the sign-off command
-installed on this machine. `signoff run signoff/pistil.toml` judges the specification's
+The project needs the machine's ngspice 45 (with the kit's OSDI models), Magic for the
+tile, Verilator for the d_cosim library, Python 3 with numpy, scipy and pytest, and
+`signoff`, the sign-off command installed on this machine. `signoff run signoff/pistil.toml` judges the specification's
 rows; its last line is the verdict, and only SIGNOFF PASS is signed off. Open items are
 listed in `signoff/pending`, which CI prints.
 
@@ -170,15 +241,20 @@ plan's budget is beside it.
 | store_return | macro, start-up and 64 operations, reltol 1e-4 | 5 | 2,870 to 3,448 s (3,125 s at tt) | 23,517 and 9,698 at tt | 20 min |
 | wake | slice, 21 cycles | 5 | 333 to 372 s | 3,798 and 1,461 at tt | 3 min |
 | read_margin | four cells, replica, search and read transients, two DC sweeps (reltol 5e-4 in the CI run, 1e-4 since) | 150 | 6 to 14 s | | 20 s |
+| read_margin, since the CI run | as above, with the decoder's read path, a fourth search cycle, four DC sweeps and a 1 ns step; 30 at ff and 0.55 V as well | 180 | 30 to 40 s, eight runs sharing the cores (`signoff sim`, fs_hot) | | 20 s |
+| write_mismatch | two mismatch cells written through the write driver, 4 cycles | 60 | about 2 s | | |
+| tile_rw | extracted tile, 39 cycles, reltol 5e-4 (tile configuration) | 5 | 514 to 583 s (514 s at tt), two at a time with the machine's load near 11 | 3,008 and 473 at tt | tile, 12 min in all |
 | retain | one cell, two DC sweeps | 150 | about 1 s | | 5 s |
 | access | macro, start-up and 7 cycles | 1 | 404 s | 2,156 and 854 | 5 min |
-| sleep | slice, 40 us | 1 | 203 s | 2,744 and 897 | 5 min |
+| sleep | slice, 50 us (40 us in the CI run) | 1 | 203 s | 2,744 and 897 | 5 min |
 | power | slice, 17 cycles at 0.6 V and at 0.5 V, reltol 1e-4 | 2 | 421 s and 412 s | 5,226 and 2,120 at 0.6 V | 5 min |
 | bitline_128 | four cells on a 128-cell column | 5 | 2 to 3 s | | 2 min |
 | rowdec_unit | decoder, 130 cycles over all addresses | 5 | 226 to 263 s | 10,308 and 2,177 at tt | |
 | inlatch_unit | flip-flops on the macro's clock path | 5 | 43 to 59 s | 2,635 and 133 at tt | |
 
-The store-and-return run misses its budget by about 2.6 times and the wake run by about 2
+The tile_rw runs take about 45 CPU minutes for five corners against the 12 minutes planned
+for the tile, and the read-margin runs now take about twice the plan's 20 s. The
+store-and-return run misses its budget by about 2.6 times and the wake run by about 2
 times, and the CI run (58 minutes) misses the specification's 30-minute aim; all three stand
 in the pending list. The store-and-return run needs reltol 1e-4, because at 5e-4 it stopped
 with "timestep too small" at three corners (design note on tolerance and solver); at 5e-4 the
@@ -195,4 +271,5 @@ tt run took 1,852 s.
 | `pistil/` | Measurement code (hold SNM, read margin, device sweep, ngspice log values) |
 | `tests/` | pytest suite; `tests/cases/` holds the inputs the project writes |
 | `signoff/` | The configuration, the locked limits and the pending list |
-| `doc/` | Design review table and design notes |
+| `layout/` | `tile16.tcl`, the Magic script that draws the bit cell and steps the tile |
+| `doc/` | Design review table, design notes and the layout picture (`doc/plots/`) |

@@ -52,3 +52,9 @@ schematic, which leaves 20 ns for extraction, is not. The replica wordline rises
 the far RWL, and the strobe comes 26 ns after the column's buffer has switched, so the strobe
 placement and the replica wordline are the first places to gain time, with the decoder's
 wordline rise second.
+
+A replica with the divider inside the capacitor model's range and a set-only compare latch
+gave 113.8 ns at ss_cold (deck of this bench at reltol 1e-4, by hand), with the strobe at
+92.3 ns and the replica wordline at 44.3 ns. It did not land, because the wake and access
+decks stopped with "timestep too small" in the search cycles (note on the replica strobe and
+trim).

@@ -32,11 +32,15 @@ the macro with current it does not save.
 
 ## 3 Fix
 
-The bench idles to 40 us with a step of at most 100 ns and averages the currents over the
+The bench idles to 50 us with a step of at most 100 ns and averages the currents over the
 last 5 us. It compares the rails and the scaled figure with those of the 5 us before, and
 it prints `leakage_ua` only if neither rail moved by 0.5 mV or more and the figure by 1 % or
 more. Otherwise it stops with an error, so an unsettled run gives no figure. At ff_hot the
-rails moved by 0.14 mV and the figure by 0.27 %.
+rails moved by 0.14 mV and the figure by 0.27 % in a 40 us run. With the MIM capacitors at
+their slow corner (wcs) against ff transistors, VDDP still moved by 0.65 mV and the figure
+by 1.02 % at 40 us, so the run was lengthened to 50 us, where the same crossing settles
+(0.014 mV and 0.02 %, 0.494 uA; note on the corner crossings). The figure is also given only
+with VDDM within 20 mV of the retention rail, where the specification sets it.
 
 The bench prints each rail's current (`vdd_ua`, `vret_ua`), the column's currents from VDDP
 and VDDM (`column_vddp_ua`, `column_vddm_ua`) and both rails in sleep (`vddp_sleep`,
