@@ -18,11 +18,22 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 VDD = 0.60
 PERIOD = 250e-9
-OUTPUT_DELAY = 22e-9
+CTRL = ROOT / "netlists" / "ctrl.sp"
 RESET_CODE = 0b100
 SIGNALS = ["clk", "rst_n", "sleep", "cmp", "t0", "t1", "t2",
            "cal", "actb", "retb", "perb", "ready", "outen", "sat"]
 INCLUDE = re.compile(r'^(\.include\s+")([^"]+)(")', re.IGNORECASE | re.MULTILINE)
+
+
+def output_delay():
+    """The co-simulated logic's output delay, as netlists/ctrl.sp sets it."""
+    found = re.findall(r"d_cosim\s.*\bdelay=([\d.]+)n\b", CTRL.read_text())
+    if len(found) != 1:
+        raise ValueError(f"{CTRL}: expected one d_cosim delay, found {len(found)}")
+    return float(found[0]) * 1e-9
+
+
+OUTPUT_DELAY = output_delay()
 
 
 # ------------------------------------------------------------------------------
