@@ -106,17 +106,23 @@ will carry it.
    * - R11
      - The logic's timing at 0.55 V is never simulated.
      - serious
-     - Address and data never pass through standard cells. The d_cosim
-       outputs carry 22 ns, the clock-to-output of ``sg13g2_dfrbp_1`` and
-       ``sg13g2_buf_1`` at ss_cold.
-     - The transistor run of the synthesized control netlist comes with the
-       logic bench and the flow, which are not built yet.
+     - Address and data never pass through standard cells. The synthesized
+       control netlist runs on the kit's standard-cell transistors at every
+       corner, and the d_cosim outputs carry 39 ns, the routed block's
+       clock-to-output at ss_cold (38.7 ns, one run by hand; the synthesized
+       netlist gives 18.4 ns).
+     - ``ctrl_gates`` at five corners (rows ``ctrl_gates_function`` and
+       ``ctrl_gates_delay``); ``flow`` (routing, setup and hold at the slow
+       and fast Liberty corners with a 5 % derate). The routed netlist has no
+       bench of its own yet (open list).
    * - R12
      - The trip point lies beyond code 0 or 7 and READY rises anyway.
      - minor
      - A last comparison at the chosen code sets SAT.
-     - ``tests/test_ctrl_cosim.py`` runs both ends of the range; the logic
-       bench around the model will carry it later.
+     - ``logic`` runs the search around the real-number model with the
+       reference inside, at and 30 mV beyond both ends of the range, and
+       checks the code and SAT; ``tests/test_ctrl_cosim.py`` runs both ends
+       through d_cosim.
 
 2 Findings on the first cut
 ===========================
@@ -241,11 +247,13 @@ each finding in the same form as above.
    * - R25
      - The macro run with the drawn tile overruns its budget.
      - serious
-     - The tile is drawn and extracted and passes its own bench; it has not
-       joined the macro runs yet. Each bench's time limit follows its
-       measured time.
+     - Open. The tile is drawn and extracted and passes its own bench. In the
+       macro's array its 256 cells, each held by ``.ic``, kept the operating
+       point in gmin stepping past the bench's time limit, and three attempts
+       did not mend it (note on the tile in the macro), so the macro runs
+       still use the schematic array.
      - ``signoff/tile.toml`` (``tile_rw`` at five corners on the extracted
-       tile); the README's cost table; macro run pending.
+       tile); macro run pending.
    * - R26
      - At ss_cold the input flip-flops take the next cycle's inputs, so
        every operation runs one cycle early.

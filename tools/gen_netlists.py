@@ -14,7 +14,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 ROWS, COLUMNS, TILE_FIRST_ROW = 64, 16, 48
-FAR_COLUMN = COLUMNS - 1
+FAR_COLUMN, FAR_ROW = COLUMNS - 1, ROWS - 1
 READ_CELLS = 4  # real cells in the read benches' short columns
 
 # Estimated wiring, until the tile is drawn: a 3.0 um x 2.0 um cell and
@@ -124,30 +124,31 @@ def row_load(row, columns):
 # ------------------------------------------------------------------------------
 
 def array():
-    """The drawn tile (rows 48 to 63) and the far column below it as cells; every other cell as a load.
+    """The far column and the far row as cells; every other cell as a load.
 
-    Wiring outside the tile is estimated from the drawn cell's extracted figures.
+    The 16 x 16 tile is not instantiated here until it is drawn: simulating its
+    256 cells as transistors would more than double the whole-circuit runs.
     """
     ports = " ".join(["VDDM VNW VSS", names("WWL", ROWS), names("RWL", ROWS), names("WBL", COLUMNS),
                       names("WBLB", COLUMNS), names("RBL", COLUMNS), names("VGC", COLUMNS)])
-    tile_rows = range(TILE_FIRST_ROW, ROWS)
     lines = [BANNER.format(name="array.sp", what="simulated 64 x 16 array"), f".subckt array {ports}", ""]
-    lines += ["* drawn tile, rows 48 to 63",
-              f"Xtile VDDM VNW VSS {names('WWL', 16, TILE_FIRST_ROW)} {names('RWL', 16, TILE_FIRST_ROW)} "
-              f"{names('WBL', COLUMNS)} {names('WBLB', COLUMNS)} {names('RBL', COLUMNS)} {names('VGC', COLUMNS)} tile16"]
-    lines += ["", f"* far column below the tile, as xc{FAR_COLUMN}r<row>"]
-    for row in range(TILE_FIRST_ROW):
+    lines.append(f"* far column, every row, as xc{FAR_COLUMN}r<row>")
+    for row in range(ROWS):
         lines.append(f"Xc{FAR_COLUMN}r{row} WWL{row} WBL{FAR_COLUMN} WBLB{FAR_COLUMN} RWL{row} RBL{FAR_COLUMN} "
                      f"VGC{FAR_COLUMN} VDDM VNW VSS bitcell")
-    lines += ["", f"* rows 0 to {TILE_FIRST_ROW - 1} of the other columns"]
+    lines += ["", f"* far row, the other columns, as xr{FAR_ROW}c<column>"]
     for column in range(FAR_COLUMN):
-        lines += column_load(f"c{column}", column, TILE_FIRST_ROW)
-    lines += ["", f"* wordline loads of rows 0 to {TILE_FIRST_ROW - 1} beyond the far column"]
-    for row in range(TILE_FIRST_ROW):
+        lines.append(f"Xr{FAR_ROW}c{column} WWL{FAR_ROW} WBL{column} WBLB{column} RWL{FAR_ROW} RBL{column} "
+                     f"VGC{column} VDDM VNW VSS bitcell")
+    lines += ["", f"* rows 0 to {FAR_ROW - 1} of the other columns"]
+    for column in range(FAR_COLUMN):
+        lines += column_load(f"c{column}", column, ROWS - 1)
+    lines += ["", f"* wordline loads of rows 0 to {FAR_ROW - 1} beyond the far column"]
+    for row in range(FAR_ROW):
         lines += row_load(row, FAR_COLUMN)
-    lines += ["", "* wiring outside the tile"]
-    lines += wordline_wiring(range(TILE_FIRST_ROW), COLUMNS)
-    lines += bitline_wiring(range(COLUMNS), TILE_FIRST_ROW)
+    lines += ["", "* estimated wiring"]
+    lines += wordline_wiring(range(ROWS), COLUMNS)
+    lines += bitline_wiring(range(COLUMNS), ROWS)
     lines += ["", ".ends array", ""]
     write("netlists/array.sp", "\n".join(lines))
 
@@ -303,26 +304,17 @@ def cell_paths(top):
             yield row, 0, f"xcol.xr{row}"
         return
     if top == "macro":
-        # The tile runs from its extraction, whose nets are flat (xr0c0/q becomes
-        # xr0c0_q), and sign-off maps schematic names only for a drawn cell that a
-        # deck instantiates itself, not one nested in an included level.
-        for row in range(TILE_FIRST_ROW, ROWS):
-            for column in range(COLUMNS):
-                yield row, column, f"{EXTRACTED_TILE}.xr{row - TILE_FIRST_ROW}c{column}"
-        for row in range(TILE_FIRST_ROW):
+        for row in range(ROWS):
             yield row, FAR_COLUMN, f"xmac.xarr.xc{FAR_COLUMN}r{row}"
+        for column in range(FAR_COLUMN):
+            yield FAR_ROW, column, f"xmac.xarr.xr{FAR_ROW}c{column}"
     else:
         for row in range(ROWS):
             yield row, 0, f"xmac.xcol.xr{row}"
 
 
-EXTRACTED_TILE = "xmac.xarr.xtile"
-
-
 def node(path, name):
     """A node of the instance at path; '..name' is a net of the level above it, '=name' a net by its full name."""
-    if path.startswith(EXTRACTED_TILE + "."):
-        return f"{path}_{name}"
     if name.startswith("="):
         return name[1:]
     if name.startswith(".."):
@@ -366,13 +358,7 @@ def state_files(top, bits):
     rail = "vdd"  # reset leaves the array on VDD
     for row, column, path in cell_paths(top):
         one = (row + column) % 2 == 0  # the checkerboard holds 0 where row + column is even
-        ic.append(f".ic v({node(path, 'q')})={{{rail} * {int(one)}}} v({node(path, 'qb')})={{{rail} * {int(not one)}}}")
-        # Read ports too: with the tile's 256 cells the macro's operating point
-        # failed in gmin and source stepping at a floating inner node of a read
-        # stack (note on the tile in the macro). The keeper holds x at the
-        # rail, and y follows x where QB is high.
-        if top == "macro":
-            ic.append(f".ic v({node(path, 'x')})={{{rail}}} v({node(path, 'y')})={{{rail} * {int(not one)}}}")
+        ic.append(f".ic v({path}.q)={{{rail} * {int(one)}}} v({path}.qb)={{{rail} * {int(not one)}}}")
         cells.append((path, "q", "qb", int(one)))
     for path, true, false, value in latches:
         ic.append(f".ic v({node(path, true)})={{vdd * {value}}} v({node(path, false)})={{vdd * {1 - value}}}")

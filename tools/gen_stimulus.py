@@ -14,7 +14,7 @@ rising edge.
 import pathlib
 import sys
 
-from gen_netlists import FAR_COLUMN, TILE_FIRST_ROW
+from gen_netlists import FAR_COLUMN, FAR_ROW
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PERIOD_NS, SETUP_AFTER_EDGE_NS, EDGE_NS, CHECK_BEFORE_EDGE_NS = 250, 5, 2, 5
@@ -22,8 +22,8 @@ TILE_ROWS = range(48, 64)
 
 
 def macro_cell(address, column):
-    """The macro benches simulate the tile and the far column below it as cells."""
-    return column == FAR_COLUMN or address >= TILE_FIRST_ROW
+    """The macro benches simulate the far column and the far row as cells."""
+    return column == FAR_COLUMN or address == FAR_ROW
 BANNER = """* ==============================================================================
 * {name} -- {what}
 * ==============================================================================

@@ -13,9 +13,7 @@ The hold margin in each label comes from pistil.snm on the same files.
 import pathlib
 import sys
 
-import matplotlib
-
-matplotlib.use("Agg")
+from plot_style import finish
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
@@ -41,12 +39,7 @@ def main(argv):
     axes.set_ylabel("V(Q) (V)")
     axes.set_title("Hold butterfly at VRET = 0.35 V")
     axes.set_aspect("equal")
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=7, loc="upper right")
-    figure.tight_layout()
-    PNG.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(PNG)
-    print(f"wrote {PNG}")
+    finish(figure, [axes], PNG, legend={"loc": "upper right"})
 
 
 if __name__ == "__main__":

@@ -11,9 +11,7 @@ the datasheet takes from its own tables: setup, hold and read access.
 import argparse
 import pathlib
 
-import matplotlib
-
-matplotlib.use("Agg")
+import plot_style  # noqa: F401  (selects the file backend)
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent

@@ -1,0 +1,389 @@
+==========================================
+pistil-bank 64 x 16 near-threshold SRAM
+==========================================
+
+1 Description
+=============
+
+pistil-bank is a 1 kbit static memory of 64 words by 16 bits in IHP SG13G2, built from sg13_lv
+devices only. It reads and writes at 0.55 to 0.65 V from a 4 MHz clock, and it keeps its data
+on a 0.35 V retention rail while the radio around it sleeps. Each bit is a decoupled 10-T cell.
+A 6-T core is written through its own wordline, and a 4-T read port holds its inner node at
+the array rail in every unaccessed cell, so the leakage of a read bitline always flows into the
+line, whatever the column stores. A static inverter read buffer with a 3-bit footer trim sits
+between the bitline's high and low levels, and the trim is searched at start-up against a
+replica column of four read ports. A PMOS header pair moves the array between VDD and VRET, and
+a third switch turns the periphery rail off in sleep.
+
+Every figure in this datasheet names the run that made it and whether it comes from the
+real-number model, the schematic or the extracted tile. "CI run" is ``bash .ci/run`` on a clean
+clone of the commit "Corner work: write under mismatch, trim and strobe rows, drawn tile, sleep
+fault" (2026-12-22, empty HOME), in which the macro's array is all schematic cells. The figures
+of the model, the logic and the flow come from ``signoff sim`` runs of the commits that added
+them.
+
+2 Block diagram
+===============
+
+The diagram shows one column in full. The other fifteen repeat it.
+
+.. code-block:: text
+
+    VDD ─┬──────────┬─────────────┐     VRET
+         │          │         ┌───┴────┐
+    pistil_ctrl     P_per     │ header │ P_act, P_ret, interlock
+    (std cells)     │         └───┬────┘
+     │              VDDP          VDDM (array rail)
+     │ PERB, CMP    (periphery)    │
+     ▼              │              │
+    inlatch ─────── rowdec ─────── WWL, RWL ──► 64 x 16 array of 10-T cells
+    ADDR WEN DIN,   (clamped low                rows 48 to 63 drawn as the tile,
+                                                not yet in the macro runs
+    READY           while ACTB is high)
+                                                │WBL/WBLB          │RBL
+                                              wdrv            precharge, column footer
+                                                              readbuf ◄─ TRIM[2:0]
+    replica (4 read ports, strobe, midpoint, readbuf, compare) ──► STROBE ─► outlatch
+                                                        ─► NOR isolation (OUTEN) ─► DOUT
+
+3 Pins
+======
+
+The macro's pins are listed below. Every input is captured on the rising clock edge by the
+macro's own flip-flops.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Pin
+     - Direction
+     - Function
+   * - CLK
+     - in
+     - 4 MHz clock. The high half precharges and decodes, the low half evaluates a read or
+       drives a write.
+   * - RST_N
+     - in
+     - Asynchronous reset, active low. The periphery is switched on, the array goes to VDD,
+       the trim is searched, and READY rises after the fifth edge.
+   * - SLEEP
+     - in
+     - Sampled on the rising edge. High enters sleep, low wakes the macro and searches the
+       trim again.
+   * - WEN
+     - in
+     - 1 writes, 0 reads. Every cycle taken with READY high is a read or a write.
+   * - ADDR[5:0], DIN[15:0]
+     - in
+     - Address and write data.
+   * - DOUT[15:0]
+     - out
+     - Read data, changed at most once a read and held until the next. Low while OUTEN is low.
+   * - READY
+     - out
+     - High while requests act. A request taken on an edge where READY is low does nothing.
+   * - VDD, VRET, VSS
+     - supply
+     - Periphery and logic rail (0.55 to 0.65 V), retention rail (0.35 V), ground.
+
+4 Operation and timing
+======================
+
+4.1 Read and write cycles
+-------------------------
+
+ADDR, WEN, DIN and READY are captured on the rising edge. While the clock is high the row is
+decoded, the read bitlines are precharged and, in a write, the write driver puts the data on
+WBL and WBLB. On the falling edge the selected RWL or WWL rises. A cell that stores 0
+discharges its read bitline through the read port. The replica column reads 0 in every read
+cycle, and its detector gives the strobe that closes the sixteen output flip-flops. DOUT then
+follows through the isolation gate, and holds until the next read.
+
+4.2 Timing
+----------
+
+The timing at the pins is given below. Setup and hold come from the flip-flop bench
+(``inlatch_unit``, schematic, CI run), which rebuilds the macro's clock path and drives the
+inputs through 2 kOhm.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Parameter
+     - Value
+     - Condition
+   * - Setup, inputs before the rising edge
+     - 40 ns
+     - ss_cold
+   * - Hold, inputs after the rising edge
+     - 5 ns at most
+     - every corner
+   * - Read access, falling edge to the last DOUT bit at half supply
+     - 120 ns at most (specification); 115.4 ns on the schematic (CI run)
+     - ss_cold, 0.55 V, 0 C
+   * - Control outputs after the rising edge
+     - 39 ns at most, as the macro runs carry them
+     - ss_cold, routed control block
+   * - Start-up and wake
+     - READY after the fifth edge from reset, or the seventh from the edge that samples
+       SLEEP low
+     - every corner
+
+The timing diagram below shows a read followed by a write (``doc/plots/timing.png``, drawn by
+``tools/plot_timing.py --setup 40 --hold 5 --access 120`` from the table above).
+
+.. image:: plots/timing.png
+
+5 Electrical characteristics
+============================
+
+5.1 Specification rows
+----------------------
+
+The rows of the specification are given below with the worst figure over the corners that
+each names. The corners are tt (0.60 V, 27 C), ss_cold (0.55 V, 0 C), ff_hot (0.65 V, 70 C),
+sf_cold (0.55 V, 0 C) and fs_hot (0.55 V, 70 C), each with VRET at 0.35 V. Mismatch rows take
+the least of 30 fixed-seed samples at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 22 16 16
+
+   * - Row
+     - Limit
+     - Worst figure
+     - Where
+     - Source
+   * - Store and return, 4 MHz
+     - 0 bit errors
+     - 0 of 62 checks at each corner
+     - all five
+     - schematic, CI run
+   * - Wake, rail switch to first correct read
+     - at most 4 us
+     - 1.679 us
+     - ss_cold
+     - schematic, CI run
+   * - Read margin after trim
+     - at least 50 mV
+     - 163.6 mV
+     - sf_cold, sample 8
+     - schematic, CI run
+   * - Read margin at the reset code (printed)
+     - none
+     - 102.7 mV
+     - tt
+     - schematic, CI run
+   * - Hold SNM at 0.35 V
+     - at least 40 mV
+     - 71.6 mV
+     - fs_hot, sample 26
+     - schematic, CI run
+   * - Read access
+     - at most 120 ns
+     - 115.4 ns
+     - ss_cold
+     - schematic, CI run
+   * - Sleep leakage at 0.35 V
+     - at most 1 uA
+     - 0.494 uA
+     - ff_hot
+     - schematic, CI run
+   * - Active power, 4 MHz
+     - at most 8 uW
+     - 2.048 uW
+     - tt
+     - schematic, CI run
+   * - Model against transistors on access
+     - at most 15 %
+     - 6.4 %
+     - ff_hot
+     - model, ``signoff sim``
+   * - Operation at 0.5 V (stretch)
+     - 0 bit errors
+     - 0
+     - tt
+     - schematic, CI run
+   * - Control logic around the model: wake, search, sleep, reset
+     - 0 failures, 0 unknown outputs after reset
+     - 0 and 0
+     - 22 cases
+     - logic and model, ``signoff sim``
+   * - Control block through the kit's flow
+     - no routing violation, no negative slack with a 5 % derate
+     - 0 violations; setup 198.25 ns, hold 0.091 ns
+     - fast Liberty corner (hold)
+     - routed block, ``signoff sim``
+   * - Synthesized control netlist on transistors
+     - 0 errors
+     - 0 of 200 checks; clock to output 18.4 ns
+     - ss_cold (delay)
+     - standard-cell transistors, ``signoff sim``
+
+Note that the access figure was taken with the schematic array. The specification sets it
+after extraction, which the macro runs do not reach yet (section 9).
+
+5.2 Over the corners
+--------------------
+
+The figures that hold at every corner are given per corner below (schematic, CI run). The
+hold SNM and the read margin are the least of 30 samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 18 16 16 16
+
+   * - Corner
+     - Store and return errors
+     - Wake first read
+     - Read margin
+     - Hold SNM
+     - Model access
+   * - tt
+     - 0
+     - 1.616 us
+     - 227.3 mV
+     - 103.1 mV
+     - 20.0 ns
+   * - ss_cold
+     - 0
+     - 1.679 us
+     - 177.0 mV
+     - 117.6 mV
+     - 101.0 ns
+   * - ff_hot
+     - 0
+     - 1.606 us
+     - 175.4 mV
+     - 97.5 mV
+     - 8.2 ns
+   * - sf_cold
+     - 0
+     - 1.637 us
+     - 163.6 mV
+     - 118.6 mV
+     - 43.1 ns
+   * - fs_hot
+     - 0
+     - 1.619 us
+     - 205.5 mV
+     - 71.6 mV
+     - 24.5 ns
+
+The hold butterfly of the nominal cell at VRET is shown below at the five corners
+(``doc/plots/butterfly.png``, drawn by ``tools/plot_butterfly.py`` from ``signoff sim
+signoff/pistil.toml retain --corner C --samples 0``, schematic).
+
+.. image:: plots/butterfly.png
+
+The read access against supply is shown below (``doc/plots/access.png``, drawn by
+``tools/plot_access.py`` from ``signoff sim signoff/pistil.toml model --corner C --at
+vdd=0.55,0.60,0.65``). The transistor curve is the model bench's own run of the column parts,
+which reads one row of one column and leaves out the input flip-flops, the rest of the
+decoder and the other columns, so it lies below the whole-macro figure.
+
+.. image:: plots/access.png
+
+5.3 The drawn tile
+------------------
+
+The 16 x 16 tile is drawn and judged on its extraction in its own configuration
+(``signoff/tile.toml``). Its bench writes the checkerboard into all 256 cells, holds them for
+two cycles with the array on VRET, reads every row, then writes and reads the inverse at
+4 MHz. It gave 0 bit errors at all five corners (extracted, CI run). The whole-circuit runs
+above still use the schematic array, far column and far row as cells, because the macro's
+operating point with the tile's 256 cells held at their initial values did not converge
+within the bench's time limit (section 9).
+
+6 Start-up and calibration
+==========================
+
+After reset, and after every wake, the control logic searches the read buffers' 3-bit footer
+trim against the replica column. Each of three search cycles reads the replica, compares the
+replica buffer at the trial code against a midpoint reference, and keeps or clears one bit,
+most significant first. A fourth comparison at the final code sets SAT when the trip point lies
+beyond either end of the range. The code is then applied to all sixteen buffers and READY
+rises. The whole sequence takes five clock edges from reset.
+
+The trip point at each code and the read margin it gives are shown below
+(``doc/plots/trim.png``, drawn by ``tools/plot_trim.py`` from the model bench's fitted
+parameters at each corner). The trip points come from DC sweeps of the read buffer at each
+code, and the margin is taken without mismatch against the precharge level and the fully
+discharged bitline.
+
+.. image:: plots/trim.png
+
+Note that on transistors the search ends at code 0 with SAT set at every corner (wake and
+read-margin benches), because the reference sits 20 to 35 mV above the midpoint of the
+replica's levels and the compare closes while the replica buffer still moves. The read margin
+is met there with more than 100 mV to spare, but the trim does not yet do its job. This is
+the first open item of section 9.
+
+7 Sleep and wake
+================
+
+SLEEP sampled high at edge S drops READY about 39 ns after S, puts the array on VRET after
+S + 1 and switches the periphery off after S + 2. In sleep the wordlines are clamped low from
+the VDD domain, the write bitlines float, and the column footers cut every read stack from
+ground. VDD must stay powered, because the header gates, the clamps and every n-well hang on
+it. SLEEP sampled low switches the periphery on, swaps the header pair through a gate-level
+interlock and runs the trim search. READY rises after the seventh edge from the one that samples
+SLEEP low.
+
+The sleep figure is the current of the VDD and VRET supplies in a run with one real column,
+plus fifteen times that column's current from VDDM and its current from VDDP where that is
+positive. At ff_hot (CI run, schematic) the parts were 48.8 nA from VDD, 25.0 nA from VRET and
+28.0 nA from the column's VDDM, 0.494 uA in all.
+
+8 Area
+======
+
+The area is given below. The tile is drawn and measured. The macro is an estimate, four tiles
+for the array and the periphery not yet drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Item
+     - Size
+     - Area
+   * - Bit cell, drawn
+     - 13.2 um x 5.61 um
+     - 74.1 um²
+   * - 16 x 16 tile, drawn (bounding box)
+     - 211.76 um x 90.05 um
+     - 19,069 um²
+   * - Array of four tiles, estimated
+     - 
+     - 76,300 um²
+   * - Kit SRAM macro RM_IHPSG13_1P_256x8_c3_bm_bist (2 kbit), for comparison
+     - 236.80 um x 74.10 um
+     - 17,547 um²
+
+The kit's figure comes from its own datasheet of that macro (section "Area"). The drawn bit
+cell is about twelve times the 3.0 um x 2.0 um that the plan assumed, because it is drawn from
+the kit's device generators under the logic rules, with every device on its own diffusion.
+A 1 kbit array of these cells is about four times the area of the kit's 2 kbit macro.
+
+9 Open items
+============
+
+The items below are open, each in the project's open list with its figure and the attempts
+made.
+
+- The trim search ends at code 0 with SAT set, and the reference misses the midpoint of the
+  replica's levels by 20 to 35 mV against 10 mV.
+- The strobe waits for the replica's full discharge, and access on the schematic is 115.4 ns
+  at ss_cold against the 100 ns that would leave 20 ns for extraction.
+- The extracted tile has not joined the whole-circuit runs, so store and return and access
+  are judged on the schematic array. The drawn cell's wiring (6.5 fF of RWL, 4.1 fF of WWL
+  and 1.5 fF of RBL a cell) is far above the estimate that the schematic array carries.
+- Reset during sleep drops the periphery and header controls together, so the captured READY
+  is not held clear while VDDP rises (found by reading the logic).
+- The routed control block's clock-to-output (38.7 ns at ss_cold) was measured once by hand,
+  and no bench of the configuration runs the routed netlist.
+- The whole-circuit benches take about three times the plan's CPU time, and CI takes well over
+  the specification's 30-minute aim.

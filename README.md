@@ -10,11 +10,14 @@ always flows into the line whatever the column stores. A static inverter read bu
 searched at start-up against a replica column of four read ports. A PMOS header pair moves
 the array between VDD and VRET, and a third switch turns the periphery rail off in sleep.
 
-This release is the first cut: every block is a transistor circuit at schematic level with
-estimated wiring, the control logic runs as SystemVerilog through ngspice's d_cosim, and only
-the 16 x 16 tile of bit cells is drawn (section 3.2). In the whole-circuit benches the far
-column (64 cells) and the far row (16 cells) are transistor cells and every other cell is a
-collapsed transistor load; the extracted tile has not joined the macro runs yet.
+Every block is a transistor circuit at schematic level with estimated wiring, the control
+logic runs as SystemVerilog through ngspice's d_cosim with the delay of its routed standard
+cells, and the 16 x 16 tile of bit cells is drawn (section 3.2). In the whole-circuit benches
+the far column (64 cells) and the far row (16 cells) are transistor cells and every other cell
+is a collapsed transistor load; the extracted tile has not joined the macro runs yet (section
+3.2). A real-number model of the macro, fitted to block runs at each corner, carries access,
+margin, trim code and leakage, and the control logic is verified around it and taken through
+the kit's stock OpenROAD flow (section 3.3). The datasheet is `doc/datasheet.rst`.
 
 ## 1 Block diagram
 
@@ -66,7 +69,7 @@ that starts the read's evaluate half to the last DOUT bit at half supply.
 | Setup, inputs before the rising edge | 40 ns | ss_cold; the input flip-flops delay D to match the clock insertion |
 | Hold, inputs after the rising edge | 5 ns at most; 0.5 ns or less measured | every corner |
 | Read access from the falling edge | 120 ns at most (specification) | ss_cold, 0.55 V, 0 C |
-| Sleep entry | READY low 22 ns after edge S, array on VRET after S + 1, periphery off after S + 2 | edge S samples SLEEP high |
+| Sleep entry | READY low 39 ns after edge S, array on VRET after S + 1, periphery off after S + 2 | edge S samples SLEEP high |
 | Wake | READY high after the sixth edge from the one that samples SLEEP low | |
 
 ## 3 Results
@@ -95,7 +98,7 @@ and the seven rows of the parts not built yet open, each in `signoff/pending`.
 | bitline_128 (stretch) | 0 bit errors at 0.55 V | 2 at tt, 0 at the other four corners | tt | missed |
 | rowdec_select (own row) | 0 wrong lines | 0 | all five | met |
 | input_hold, input_set (own rows) | 0 | 0 and 0 | all five | met |
-| model_access, logic_bench, logic_reset, flow rows | | not built | | open (pending) |
+| model_access, logic_bench, logic_reset, flow rows | | built after this CI run (section 3.3) | | |
 
 The rows that hold at every corner are given per corner below (CI run). The store-and-return
 figure counts wrong bits in 62 checks (bit 15 of rows 48 to 62 and all sixteen bits of row
@@ -207,6 +210,40 @@ wiring per cell is 6.5 fF on RWL, 4.1 fF on WWL and 1.5 fF on RBL, against the 0
 0.4 fF estimated. The macro's access and strobe timing have not been run with it yet, and the
 macro's store-and-return run does not use the extracted tile yet (pending list).
 
+### 3.3 Model, logic and flow
+
+The rows below came with the real-number model, the logic bench and the flow. Their figures
+come from `signoff sim signoff/pistil.toml BENCH --corner C` on the commits that added them
+("Real-number model of the macro with its fitted bench, and the replica access-length fault"
+and the commit before it), run one corner at a time.
+
+| Row | Limit | Figure (worst) | Where | Source |
+|---|---|---|---|---|
+| model_access: model against transistors on access | at most 15 % | 4.7 to 6.4 % (tt 6.0, ss_cold 4.7, ff_hot 6.4, sf_cold 5.9, fs_hot 6.1) | ff_hot | model against the column parts on transistors |
+| model_access_slow (own row): the model's read access | at most 120 ns | 101.0 ns | ss_cold | model |
+| logic_bench: wake, search at and beyond both ends, sleep during wake, reset during sleep | 0 failures | 0 in 22 cases | | logic around the model |
+| logic_reset: Icarus reset test | 0 unknown outputs | 0 | | logic |
+| flow_routing, flow_setup, flow_hold, flow_derate | 0; at least 0 ns; at least 0 ns; at least 5 % | 0; 198.25 ns; 0.091 ns; 5 % | hold at the fast Liberty corner | routed control block |
+| ctrl_gates_function (own row): synthesized control netlist on transistors | 0 errors | 0 of 200 checks at each corner | all five | standard-cell transistors |
+| ctrl_gates_delay (own row): its slowest clock to output | at most 39 ns | 18.4 ns | ss_cold | standard-cell transistors |
+
+The model's access is the replica's wordline delay, the replica bitline's fall to its detector
+level at the fitted current, and the strobe and latch delays. Its transistor reference is the
+model bench's own run of the column parts of the read-margin bench at the reset code, which
+reads one row of one column and leaves out the input flip-flops, the rest of the decoder and
+the other columns; at ss_cold it reads 106.0 ns against 115.4 ns for the last of sixteen bits in
+the whole-macro access bench. The flow's Liberty corners are the kit's slow (1.08 V, 125 C) and
+fast (1.32 V, -40 C) views, far above the macro's supply, which is why the synthesized netlist
+also runs on transistors at the macro's five corners. The routed block's clock-to-output on
+transistors at ss_cold is 38.7 ns (one run by hand, no wire RC), and the co-simulated logic in
+the macro benches carries 39 ns (note on the control clock-to-output).
+
+Two more planted faults came with these parts. The replica's access devices drawn at 0.15 um
+instead of 0.25 um (`tests/faults/replica_access_length.patch`) move the model's access at
+ss_cold to 122.4 ns, over the specification's 120 ns (model bench on a patched copy). The
+search's second step writing its code in reverse bit order (`tests/faults/search_bit_order.patch`)
+gives 176 failures in the logic bench.
+
 ## 4 Use
 
 Two commands set up and exercise a fresh machine:
@@ -216,6 +253,7 @@ Two commands set up and exercise a fresh machine:
 | `make sim` | Builds the logic library and runs the store-and-return bench at tt, printing `bit_errors`; the run needs about 52 CPU minutes (section 6) |
 | `make test` | Builds the logic library and runs the pytest suite (measurement code and the logic co-simulation) |
 | `make layout` | Draws the 16 x 16 tile with Magic into `build/layout/tile16.gds` (part of `make all`) |
+| `make flow` | Takes the control logic through the kit's stock OpenROAD flow and prints routing violations and slack |
 
 `make devices` prints the channel-length table behind every size (doc/notes/device-lengths.md).
 `make netlists` regenerates the tile, array, macro, decoder and stimulus files from their
@@ -224,7 +262,9 @@ generators in `tools/`; the generated files are committed and say so in their fi
 ## 5 Tools
 
 The project needs the machine's ngspice 45 (with the kit's OSDI models), Magic for the
-tile, Verilator for the d_cosim library, Python 3 with numpy, scipy and pytest, and
+tile, Verilator for the d_cosim library and the logic bench, Icarus Verilog for the model and
+the reset test, Yosys (with read_slang) and OpenROAD-flow-scripts for the control block,
+Python 3 with numpy, scipy and pytest (matplotlib only for the plot scripts in `tools/`), and
 `signoff`, the sign-off command installed on this machine. `signoff run signoff/pistil.toml` judges the specification's
 rows; its last line is the verdict, and only SIGNOFF PASS is signed off. Open items are
 listed in `signoff/pending`, which CI prints.
@@ -251,6 +291,10 @@ plan's budget is beside it.
 | bitline_128 | four cells on a 128-cell column | 5 | 2 to 3 s | | 2 min |
 | rowdec_unit | decoder, 130 cycles over all addresses | 5 | 226 to 263 s | 10,308 and 2,177 at tt | |
 | inlatch_unit | flip-flops on the macro's clock path | 5 | 43 to 59 s | 2,635 and 133 at tt | |
+| model, since the CI run | three block runs, the fit and the model in Icarus | 5 | 57 to 76 s of ngspice analysis a corner (`signoff sim`) | 1,635 and 62 in the access run at ss_cold | 4 min |
+| logic, since the CI run | Yosys read, Icarus reset test, Verilator bench of 22 cases | 1 | about 25 s wall (`signoff sim`) | | 10 min with the flow |
+| flow, since the CI run | stock flow of the control block on two cores, two slack runs | 1 | 93 s wall (`signoff sim`) | | with the logic |
+| ctrl_gates, since the CI run | synthesized control netlist, 20 clock edges | 5 | 50 to 59 s wall a corner (`signoff sim`) | | |
 
 The tile_rw runs take about 45 CPU minutes for five corners against the 12 minutes planned
 for the tile, and the read-margin runs now take about twice the plan's 20 s. The
@@ -267,9 +311,11 @@ tt run took 1,852 s.
 | `cells/` | One hand-written SPICE subcircuit a block; `tile16.sp` and `rowdec.sp` are generated |
 | `netlists/` | Levels above the cells (array, column, slice, macro) and the initial-state, save and state-check files, generated by `tools/gen_netlists.py`; `ctrl.sp` wraps the logic |
 | `benches/` | Plain ngspice decks, one a specification bench; `benches/unit/` holds the decoder and flip-flop benches behind the project's own rows |
-| `logic/` | `pistil_ctrl` and its d_cosim wrapper |
+| `logic/` | `pistil_ctrl`, its d_cosim wrapper and the logic and reset testbenches (`logic/tb/`) |
+| `model/` | `pistil_model.sv`, the real-number model of the macro; its bench is `benches/model/` |
+| `flow/` | The stock-flow configuration, constraints and slack script of the control block |
 | `pistil/` | Measurement code (hold SNM, read margin, device sweep, ngspice log values) |
 | `tests/` | pytest suite; `tests/cases/` holds the inputs the project writes |
 | `signoff/` | The configuration, the locked limits and the pending list |
 | `layout/` | `tile16.tcl`, the Magic script that draws the bit cell and steps the tile |
-| `doc/` | Design review table, design notes and the layout picture (`doc/plots/`) |
+| `doc/` | Datasheet, design review table, design notes and the plots (`doc/plots/`, each written by a script in `tools/`) |
