@@ -124,7 +124,7 @@ inputs through 2 kOhm.
      - 120 ns at most (specification); 115.4 ns on the schematic (CI run)
      - ss_cold, 0.55 V, 0 C
    * - Control outputs after the rising edge
-     - 39 ns at most, as the macro runs carry them
+     - 38.7 ns for the routed block (one run by hand); the macro runs carry 22 ns
      - ss_cold, routed control block
    * - Start-up and wake
      - READY after the fifth edge from reset, or the seventh from the edge that samples
@@ -324,7 +324,7 @@ the first open item of section 9.
 7 Sleep and wake
 ================
 
-SLEEP sampled high at edge S drops READY about 39 ns after S, puts the array on VRET after
+SLEEP sampled high at edge S drops READY up to about 39 ns after S, puts the array on VRET after
 S + 1 and switches the periphery off after S + 2. In sleep the wordlines are clamped low from
 the VDD domain, the write bitlines float, and the column footers cut every read stack from
 ground. VDD must stay powered, because the header gates, the clamps and every n-well hang on
@@ -384,6 +384,8 @@ made.
 - Reset during sleep drops the periphery and header controls together, so the captured READY
   is not held clear while VDDP rises (found by reading the logic).
 - The routed control block's clock-to-output (38.7 ns at ss_cold) was measured once by hand,
-  and no bench of the configuration runs the routed netlist.
+  and no bench of the configuration runs the routed netlist. The macro runs carry 22 ns,
+  since with 39 ns the wake and access decks stopped with "timestep too small" at some
+  corners.
 - The whole-circuit benches take about three times the plan's CPU time, and CI takes well over
   the specification's 30-minute aim.

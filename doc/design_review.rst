@@ -108,9 +108,12 @@ will carry it.
      - serious
      - Address and data never pass through standard cells. The synthesized
        control netlist runs on the kit's standard-cell transistors at every
-       corner, and the d_cosim outputs carry 39 ns, the routed block's
-       clock-to-output at ss_cold (38.7 ns, one run by hand; the synthesized
-       netlist gives 18.4 ns).
+       corner, and the d_cosim outputs carry 22 ns, which bounds the
+       synthesized netlist's clock-to-output at ss_cold; the routed block
+       gives 38.7 ns (one run by hand), and with 39 ns the wake and access
+       decks stopped at some corners (open list; the synthesized
+       netlist gives 18.4 ns, note on the control delay in the macro
+       decks).
      - ``ctrl_gates`` at five corners (rows ``ctrl_gates_function`` and
        ``ctrl_gates_delay``); ``flow`` (routing, setup and hold at the slow
        and fast Liberty corners with a 5 % derate). The routed netlist has no

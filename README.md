@@ -69,7 +69,7 @@ that starts the read's evaluate half to the last DOUT bit at half supply.
 | Setup, inputs before the rising edge | 40 ns | ss_cold; the input flip-flops delay D to match the clock insertion |
 | Hold, inputs after the rising edge | 5 ns at most; 0.5 ns or less measured | every corner |
 | Read access from the falling edge | 120 ns at most (specification) | ss_cold, 0.55 V, 0 C |
-| Sleep entry | READY low 39 ns after edge S, array on VRET after S + 1, periphery off after S + 2 | edge S samples SLEEP high |
+| Sleep entry | READY low up to 39 ns after edge S (routed control block at ss_cold, one run by hand; the macro runs carry 22 ns), array on VRET after S + 1, periphery off after S + 2 | edge S samples SLEEP high |
 | Wake | READY high after the sixth edge from the one that samples SLEEP low | |
 
 ## 3 Results
@@ -225,7 +225,7 @@ and the commit before it), run one corner at a time.
 | logic_reset: Icarus reset test | 0 unknown outputs | 0 | | logic |
 | flow_routing, flow_setup, flow_hold, flow_derate | 0; at least 0 ns; at least 0 ns; at least 5 % | 0; 198.25 ns; 0.091 ns; 5 % | hold at the fast Liberty corner | routed control block |
 | ctrl_gates_function (own row): synthesized control netlist on transistors | 0 errors | 0 of 200 checks at each corner | all five | standard-cell transistors |
-| ctrl_gates_delay (own row): its slowest clock to output | at most 39 ns | 18.4 ns | ss_cold | standard-cell transistors |
+| ctrl_gates_delay (own row): its slowest clock to output | at most 22 ns, the co-simulated delay | 18.4 ns | ss_cold | standard-cell transistors |
 
 The model's access is the replica's wordline delay, the replica bitline's fall to its detector
 level at the fitted current, and the strobe and latch delays. Its transistor reference is the
@@ -235,8 +235,10 @@ the other columns; at ss_cold it reads 106.0 ns against 115.4 ns for the last of
 the whole-macro access bench. The flow's Liberty corners are the kit's slow (1.08 V, 125 C) and
 fast (1.32 V, -40 C) views, far above the macro's supply, which is why the synthesized netlist
 also runs on transistors at the macro's five corners. The routed block's clock-to-output on
-transistors at ss_cold is 38.7 ns (one run by hand, no wire RC), and the co-simulated logic in
-the macro benches carries 39 ns (note on the control clock-to-output).
+transistors at ss_cold is 38.7 ns (one run by hand, no wire RC). The co-simulated logic in the
+macro benches carries 22 ns, which bounds the synthesized netlist: with 39 ns, and with 19 ns,
+the wake and access decks stopped with "timestep too small" at some corners (notes on the
+control clock-to-output and on the control delay in the macro decks).
 
 Two more planted faults came with these parts. The replica's access devices drawn at 0.15 um
 instead of 0.25 um (`tests/faults/replica_access_length.patch`) move the model's access at
