@@ -17,10 +17,11 @@ a third switch turns the periphery rail off in sleep.
 
 Every figure in this datasheet names the run that made it and whether it comes from the
 real-number model, the schematic or the extracted tile. "CI run" is ``bash .ci/run`` on a clean
-clone of the commit "Corner work: write under mismatch, trim and strobe rows, drawn tile, sleep
-fault" (2026-12-22, empty HOME), in which the macro's array is all schematic cells. The figures
-of the model, the logic and the flow come from ``signoff sim`` runs of the commits that added
-them.
+clone of the commit "Co-simulated control delay kept at 22 ns, which bounds the synthesized
+netlist; the stops at 19 and 39 ns recorded" (2026-12-22, empty HOME), in which the macro's
+array is the schematic array (far column and far row as transistor cells). The figures of the
+model, the logic and the flow were taken first with ``signoff sim`` on the commits that added
+them and read the same in the CI run.
 
 2 Block diagram
 ===============
@@ -200,7 +201,7 @@ the least of 30 fixed-seed samples at each corner.
      - at most 15 %
      - 6.4 %
      - ff_hot
-     - model, ``signoff sim``
+     - model, CI run
    * - Operation at 0.5 V (stretch)
      - 0 bit errors
      - 0
@@ -210,17 +211,17 @@ the least of 30 fixed-seed samples at each corner.
      - 0 failures, 0 unknown outputs after reset
      - 0 and 0
      - 22 cases
-     - logic and model, ``signoff sim``
+     - logic and model, CI run
    * - Control block through the kit's flow
      - no routing violation, no negative slack with a 5 % derate
      - 0 violations; setup 198.25 ns, hold 0.091 ns
      - fast Liberty corner (hold)
-     - routed block, ``signoff sim``
+     - routed block, CI run
    * - Synthesized control netlist on transistors
      - 0 errors
      - 0 of 200 checks; clock to output 18.4 ns
      - ss_cold (delay)
-     - standard-cell transistors, ``signoff sim``
+     - standard-cell transistors, CI run
 
 Note that the access figure was taken with the schematic array. The specification sets it
 after extraction, which the macro runs do not reach yet (section 9).
@@ -381,6 +382,8 @@ made.
 - The extracted tile has not joined the whole-circuit runs, so store and return and access
   are judged on the schematic array. The drawn cell's wiring (6.5 fF of RWL, 4.1 fF of WWL
   and 1.5 fF of RBL a cell) is far above the estimate that the schematic array carries.
+- A 128-cell read bitline (a stretch goal) reads 2 bits wrong at 0.55 V at four corners, and
+  its run at ss_cold stops with "timestep too small" (CI run).
 - Reset during sleep drops the periphery and header controls together, so the captured READY
   is not held clear while VDDP rises (found by reading the logic).
 - The routed control block's clock-to-output (38.7 ns at ss_cold) was measured once by hand,

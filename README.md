@@ -11,8 +11,8 @@ searched at start-up against a replica column of four read ports. A PMOS header 
 the array between VDD and VRET, and a third switch turns the periphery rail off in sleep.
 
 Every block is a transistor circuit at schematic level with estimated wiring, the control
-logic runs as SystemVerilog through ngspice's d_cosim with the delay of its routed standard
-cells, and the 16 x 16 tile of bit cells is drawn (section 3.2). In the whole-circuit benches
+logic runs as SystemVerilog through ngspice's d_cosim with a delay that bounds its synthesized
+standard cells (the routed block is slower, section 3.3), and the 16 x 16 tile of bit cells is drawn (section 3.2). In the whole-circuit benches
 the far column (64 cells) and the far row (16 cells) are transistor cells and every other cell
 is a collapsed transistor load; the extracted tile has not joined the macro runs yet (section
 3.2). A real-number model of the macro, fitted to block runs at each corner, carries access,
@@ -74,105 +74,89 @@ that starts the read's evaluate half to the last DOUT bit at half supply.
 
 ## 3 Results
 
-Each row below is a row of the specification or of the project's own configuration, judged
-on the schematic netlists with fixed seeds 1 to 30 for the mismatch rows. "CI run" is the run
-of `bash .ci/run` on a clean clone of the commit "Tolerance note: the two decks that run at
-1e-4" on 2026-12-22 with an empty HOME. It took 58 minutes of wall time (365 CPU minutes) on
-this 8-core machine, and its verdict was SIGNOFF OPEN: 13 of the 21 rows met, read_margin
-and the seven rows of the parts not built yet open, each in `signoff/pending`.
+"CI run" is the run of `bash .ci/run` on a clean clone of the commit "Co-simulated control
+delay kept at 22 ns, which bounds the synthesized netlist; the stops at 19 and 39 ns recorded"
+on 2026-12-22 (started 23:53 UTC) with an empty HOME. It took 67 minutes of wall time on this
+8-core machine, one ngspice thread a run (about 421 CPU minutes of ngspice time), and gave
+SIGNOFF OPEN for the macro (`signoff/pistil.toml`, 30 of its 35 rows met, the five missed
+each on the pending list, all three planted faults caught) and SIGNOFF PASS for the tile
+(`signoff/tile.toml`). Every figure below is from that run unless a row says otherwise. The
+macro's rows are judged on the schematic array (the far column and far row as transistor
+cells, section 1), with fixed seeds 1 to 30 for the mismatch rows; only the tile's own row
+runs on the extracted tile.
 
-| Row | Limit | Figure (worst) | Where | Status |
-|---|---|---|---|---|
-| function_typical: store and return at tt | 0 bit errors | 0 of 62 checks | tt | met |
-| store_return: every corner | 0 bit errors | 0 of 62 checks at each corner | all five | met |
-| wake: rail switch to first correct read | at most 4 us | 1.679 us (1.606 to 1.679) | ss_cold | met |
-| wake_data (own row): words across a wake, READY and SLEEP edges | 0 errors | 0 | all five | met |
-| read_margin: after trim, least of 30 samples | at least 50 mV | 167.4 mV least of the 149 runs that gave a value; sf_cold sample 12 stopped with "timestep too small" | sf_cold, sample 11 | open (pending) |
-| read_margin_untrimmed (stretch) | printed | 187.3 mV least | fs_hot | printed |
-| retain: hold SNM at 0.35 V, least of 30 | at least 40 mV | 71.6 mV (71.6 to 142.3) | fs_hot, sample 26 | met |
-| access: falling edge to the last DOUT bit | at most 120 ns | 115.4 ns | ss_cold | met on the schematic |
-| access_data, access_transitions (own rows) | 0 | 0 and 0 | ss_cold | met |
-| sleep: leakage at 0.35 V | at most 1 uA | 0.494 uA | ff_hot | met |
-| power: 4 MHz, reads and writes in turn | at most 8 uW | 2.048 uW | tt | met |
-| low_supply (stretch) | 0 bit errors at 0.5 V | 0 | tt | met |
-| bitline_128 (stretch) | 0 bit errors at 0.55 V | 2 at tt, 0 at the other four corners | tt | missed |
-| rowdec_select (own row) | 0 wrong lines | 0 | all five | met |
-| input_hold, input_set (own rows) | 0 | 0 and 0 | all five | met |
-| model_access, logic_bench, logic_reset, flow rows | | built after this CI run (section 3.3) | | |
-
-The rows that hold at every corner are given per corner below (CI run). The store-and-return
-figure counts wrong bits in 62 checks (bit 15 of rows 48 to 62 and all sixteen bits of row
-63, in each of the two read passes); the wake figure is the first correct read after
-the rail switch, with the trim code and SAT after the wake search.
-
-| Corner | store_return bit errors | wake first read | wake trim code, SAT | wake_data errors | retain, least of 30 |
+| Row | Limit | Figure (worst) | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| tt | 0 | 1.616 us | 0, set | 0 | 103.1 mV |
-| ss_cold | 0 | 1.679 us | 0, set | 0 | 117.6 mV |
-| ff_hot | 0 | 1.606 us | 0, set | 0 | 97.5 mV |
-| sf_cold | 0 | 1.637 us | 0, set | 0 | 118.6 mV |
-| fs_hot | 0 | 1.619 us | 0, set | 0 | 71.6 mV |
+| function_typical: store and return at tt | 0 bit errors | 0 of 62 checks | tt | schematic | met |
+| store_return: every corner | 0 bit errors | 0 of 62 checks at each corner | all five | schematic | met |
+| wake: rail switch to first correct read | at most 4 us | 1.679 us (1.606 to 1.679) | ss_cold | schematic | met |
+| wake_data (own row): words across a wake, READY and SLEEP edges | 0 errors | 0 | all five | schematic | met |
+| wake_saturation (own row): SAT after the wake search | 0 | set at every corner | all five | schematic | missed (pending) |
+| read_margin: after trim, least of 30 samples | at least 50 mV | 163.6 mV; 30 of 30 runs give a value at every corner | sf_cold, sample 8 | schematic | met |
+| read_margin_fast_low (own row): the same at ff and 0.55 V | at least 50 mV | 162.8 mV | ff_hot at 0.55 V, sample 11 | schematic | met |
+| read_margin_untrimmed (stretch): the margin at the reset code | printed | 102.7 mV least | ff_hot | schematic | printed |
+| reference_error (own row): reference against the midpoint of the replica's levels at capture | at most 10 mV | 27.3 to 28.7 mV | tt, sample 7 | schematic | missed (pending) |
+| trim_saturation (own row): SAT after the search | 0 | set in every run | tt | schematic | missed (pending) |
+| trim_spare_top, trim_spare_bottom (own rows): a code left at each end of the range | at least 0 mV | top -46.4 mV, bottom 48.3 mV least | tt, samples 21 and 5 | schematic | top missed (pending), bottom met |
+| strobe_slack (own row): strobe after the sample's own cell reaches 0.1 V | at least 0 ns | 17.4 ns | ss_cold, sample 26 | schematic | met |
+| retain: hold SNM at 0.35 V, least of 30 | at least 40 mV | 71.6 mV (71.6 to 142.3) | fs_hot, sample 26 | schematic | met |
+| access: falling edge to the last DOUT bit | at most 120 ns | 115.4 ns | ss_cold | schematic | met |
+| access_schematic (own row): access on the schematic, leaving 20 ns for extraction | at most 100 ns | 115.4 ns | ss_cold | schematic | missed (pending) |
+| access_data, access_transitions (own rows) | 0 | 0 and 0 | ss_cold | schematic | met |
+| sleep: leakage at 0.35 V | at most 1 uA | 0.494 uA | ff_hot | schematic | met |
+| power: 4 MHz, reads and writes in turn | at most 8 uW | 2.048 uW | tt | schematic | met |
+| low_supply (stretch): bit errors at 0.5 V | 0 | 0 | tt | schematic | met |
+| bitline_128 (stretch): bit errors on a 128-cell bitline at 0.55 V | 0 | 2 at tt, ff_hot, sf_cold and fs_hot; ss_cold stopped with "timestep too small" at 0.46 us | | schematic | missed (pending) |
+| write_time, write_slack, write_data (own rows): write of a mismatch cell | at most 125 ns; at least 0 ns; 0 | 13.5 ns; 104.1 ns; 0 | ss_cold, samples 2 and 30 | schematic | met |
+| rowdec_select (own row) | 0 wrong lines | 0 | all five | schematic | met |
+| input_hold, input_set (own rows) | 0 | 0 and 0 | all five | schematic | met |
+| model_access, model_access_slow, logic and flow rows | | section 3.3 | | | met |
+| ctrl_gates_function, ctrl_gates_delay (own rows) | | section 3.3 | | | met |
+| tile_store_return (tile configuration): extracted tile, both patterns | 0 bit errors | 0 | all five | extracted tile (capacitance) | met |
 
-The read margin per corner is given below. In the CI run the bench ran at reltol 5e-4, and 21
-of its 150 runs stopped with "timestep too small" at the cell node `xcol.xr0.q` (least margin
-167.2 mV over the 129 that gave a value). The deck now sets reltol 1e-4, and the figures below
-are from `signoff sim` with 30 samples at each corner on the commit "Read margin at reltol
-1e-4", after the CI run. The trim search ended at code 0 in every run.
+The rows that hold at every corner are given per corner below. The store-and-return figure
+counts wrong bits in 62 checks (bit 15 of rows 48 to 62 and all sixteen bits of row 63, in
+each of the two read passes); the wake figure is the first correct read after the rail
+switch, with the trim code and SAT after the wake search.
 
-| Corner | Runs with a value | Least margin after trim | Least margin at the reset code |
-|---|---|---|---|
-| tt | 30 of 30 | 229.9 mV | 234.9 mV |
-| ss_cold | 30 of 30 | 177.9 mV | 254.2 mV |
-| ff_hot | 30 of 30 | 260.0 mV | 207.3 mV |
-| sf_cold | 29 of 30 (sample 12 stopped) | 167.4 mV | 240.3 mV |
-| fs_hot | 30 of 30 | 234.3 mV | 187.3 mV |
+| Corner | store_return bit errors | wake first read | wake trim code, SAT | wake_data errors | retain, least of 30 | read margin, least of 30 | untrimmed margin, least of 30 |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 1.616 us | 0, set | 0 | 103.1 mV | 227.3 mV | 192.4 mV |
+| ss_cold | 0 | 1.679 us | 0, set | 0 | 117.6 mV | 177.0 mV | 262.8 mV |
+| ff_hot | 0 | 1.606 us | 0, set | 0 | 97.5 mV | 175.4 mV | 102.7 mV |
+| sf_cold | 0 | 1.637 us | 0, set | 0 | 118.6 mV | 163.6 mV | 232.1 mV |
+| fs_hot | 0 | 1.619 us | 0, set | 0 | 71.6 mV | 205.5 mV | 139.9 mV |
 
-The trim search still ends at code 0 with SAT set at every corner, in the wake runs too, and
-the strobe waits for the replica's full discharge; both are open items of the corner work
-(pending list). In the wake runs the least VDDM from the sleep edge to READY was 0.3495 V
-(fs_hot), against the plan's 0.34 V. Every figure above was taken after the array n-well was
-tied to VDD (design note on the floating n-well).
+The read-margin bench drives its wordlines through a copy of the decoder's read path and
+holds its step to 1 ns. The trim search ends at code 0 with SAT set in every read-margin and
+wake run, and the strobe waits for the replica's full discharge; these are the open items of
+the calibration and strobe work (pending list; note on the replica strobe and trim). The
+reference, SAT and spare-code rows ran at tt only in the CI run; the figures at the other
+corners in the pending list are from `signoff sim` runs of the corner work. Every figure
+above was taken after the array n-well was tied to VDD (design note on the floating n-well).
 
 The sleep figure is the VDD and VRET supply currents, which hold the simulated column,
 decoder, drivers, replica and header, plus fifteen times the column's current from VDDM and
 its current from VDDP where that is positive. It is taken over the last 5 us of a 50 us run,
-once VDDP has settled (14.7 mV at ff_hot). In the CI run at ff_hot the parts were 48.8 nA
-from VDD, 25.0 nA from VRET and 28.0 nA from the column's VDDM (438 pA a cell), with 7.3 nA
-returned by the column into VDDP.
+once VDDP has settled (14.7 mV at ff_hot). At ff_hot the parts were 48.8 nA from VDD, 25.0 nA
+from VRET and 28.0 nA from the column's VDDM (438 pA a cell), with 7.4 nA returned by the
+column into VDDP.
 
-### 3.1 Rows added since that CI run
-
-The rows below were added after the CI run. Their figures come from `signoff sim
-signoff/pistil.toml BENCH --corner C` on the working tree of the commit "Corner work:
-write under mismatch, trim and strobe rows, drawn tile, sleep fault", with fixed seeds 1 to
-30. The read-margin bench now drives its wordlines through a copy of the decoder's read
-path and holds its step to 1 ns, so its figures replace the read-margin table above.
-
-| Row | Limit | Figure (worst) | Where | Status |
-|---|---|---|---|---|
-| read_margin: after trim, least of 30 | at least 50 mV | 163.6 mV; 30 of 30 runs give a value at every corner | sf_cold, sample 8 | met |
-| read_margin_fast_low (own row): the same at ff and 0.55 V | at least 50 mV | 162.8 mV | ff_hot at 0.55 V, sample 11 | met |
-| reference_error (own row): reference against the midpoint of the replica's levels at capture | at most 10 mV | 20.5 to 35.4 mV | ff_hot | missed (pending) |
-| trim_saturation (own row): SAT after the search | 0 | set in every run | all five | missed (pending) |
-| trim_spare_top, trim_spare_bottom (own rows): a code left at each end of the range | at least 0 mV | top -70.9 mV (fs_hot), bottom 5.5 mV least (sf_cold) | | top missed (pending), bottom met |
-| strobe_slack (own row): strobe after the sample's own cell reaches 0.1 V | at least 0 ns | 17.4 ns | ss_cold, sample 26 | met |
-| write_time, write_slack, write_data (own rows): write of a mismatch cell | at most 125 ns; at least 0 ns; 0 | 13.5 ns; 104.1 ns; 0 | ss_cold, sample 2 and 30 | met |
-| access_schematic (own row): access on the schematic | at most 100 ns | 115.4 ns (CI run) | ss_cold | missed (pending) |
-| wake_saturation (own row): SAT after the wake search | 0 | set at every corner (CI run) | all five | missed (pending) |
-| tile_store_return (tile configuration): extracted tile, both patterns | 0 bit errors | 0 | all five | met on the extracted tile |
+### 3.1 Write under mismatch and planted faults
 
 The write bench writes both values into two mismatch cells on the bitlines of a column,
 through the real write driver and a wordline driver of the decoder's depth, and times each
 write from the wordline at half supply to the crossing of the cell's nodes. The slowest of 30
-was 13.5 ns at ss_cold and 4.0 ns at sf_cold against the shortest wordline pulse measured in
-the same runs, 115.4 ns. The trim and strobe rows are open items (note on the replica strobe
-and trim).
+was 13.5 ns at ss_cold and 4.0 ns at sf_cold, and the least slack against the shortest
+wordline pulse measured in the same run was 104.1 ns (ss_cold, sample 30).
 
 The planted circuit fault draws the bit cell's storage pull-downs at 0.5 um instead of
 0.13 um (`tests/faults/long_cell_pulldown.patch`); the reverse short-channel effect raises
 the cell's leakage about fivefold, and the sleep row at ff_hot reads 2.37 uA against its
-1 uA limit (0.494 uA without the patch). The planted layout fault leaves out the tile's well
-tie (`tests/faults/tile_well_tie.patch`), and the tile's LVS finds the PMOS bodies unconnected.
+1 uA limit (0.494 uA without the patch; figure from the corner work). The planted layout
+fault leaves out the tile's well tie (`tests/faults/tile_well_tie.patch`), and the tile's LVS
+finds the PMOS bodies unconnected. In the CI run each configuration's faults were caught (3
+of 3 for the macro, 1 of 1 for the tile).
 
 ### 3.2 Drawn tile
 
@@ -187,7 +171,8 @@ tile, two cells by two rows (`doc/plots/tile16.png`, written by `tools/plot_tile
 ![Lower left corner of the drawn tile](doc/plots/tile16.png)
 
 The drawn figures are given below, from `signoff run signoff/tile.toml` (DRC, LVS and
-extraction) on the commit that added the tile.
+extraction) on the commit that added the tile; in the CI run DRC, LVS, extraction, the bench
+and the well-tie fault passed again and the tile's area figure read 19,069 um².
 
 | Figure | Value |
 |---|---|
@@ -201,9 +186,8 @@ extraction) on the commit that added the tile.
 The tile_rw bench drives the extracted tile at its own ports. It writes the checkerboard into
 all 256 cells, holds them for two cycles with VDDM on VRET, reads every row through
 precharged read bitlines, then writes and reads the inverse, all at 4 MHz. Each read compares
-RBL with half the supply 225 ns into the cycle (512 reads). With `signoff sim
-signoff/tile.toml tile_rw` at each corner it gave 0 bit errors at tt, ss_cold, ff_hot, sf_cold
-and fs_hot.
+RBL with half the supply 225 ns into the cycle (512 reads). In the CI run it gave 0 bit
+errors at tt, ss_cold, ff_hot, sf_cold and fs_hot.
 
 The drawn cell is far larger than the 3.0 um x 2.0 um that the schematic levels assume, and its
 wiring per cell is 6.5 fF on RWL, 4.1 fF on WWL and 1.5 fF on RBL, against the 0.6 fF and
@@ -213,9 +197,9 @@ macro's store-and-return run does not use the extracted tile yet (pending list).
 ### 3.3 Model, logic and flow
 
 The rows below came with the real-number model, the logic bench and the flow. Their figures
-come from `signoff sim signoff/pistil.toml BENCH --corner C` on the commits that added them
-("Real-number model of the macro with its fitted bench, and the replica access-length fault"
-and the commit before it), run one corner at a time.
+are from the CI run and equal those of the `signoff sim` runs, one corner at a time, on the
+commits that added them ("Real-number model of the macro with its fitted bench, and the
+replica access-length fault" and the commit before it).
 
 | Row | Limit | Figure (worst) | Where | Source |
 |---|---|---|---|---|
@@ -242,7 +226,8 @@ control clock-to-output and on the control delay in the macro decks).
 
 Two more planted faults came with these parts. The replica's access devices drawn at 0.15 um
 instead of 0.25 um (`tests/faults/replica_access_length.patch`) move the model's access at
-ss_cold to 122.4 ns, over the specification's 120 ns (model bench on a patched copy). The
+ss_cold to 122.4 ns, over the specification's 120 ns (model bench on a patched copy, by
+`signoff sim`). The
 search's second step writing its code in reverse bit order (`tests/faults/search_bit_order.patch`)
 gives 176 failures in the logic bench.
 
@@ -274,37 +259,36 @@ listed in `signoff/pending`, which CI prints.
 ## 6 Simulation cost
 
 The benches below were timed in the CI run on this 8-core machine, one ngspice thread a run
-and eight runs sharing the cores. Each time is ngspice's own analysis time from `rusage all`
-(netlist parsing of about 15 s comes on top), with the accepted and rejected timepoints. The
-plan's budget is beside it.
+and up to eight runs sharing the cores. Each time is ngspice's own analysis time from
+`rusage all` (netlist parsing of about 15 s comes on top), with the accepted and rejected
+timepoints. The plan's budget is beside it.
 
 | Bench | Scope | Runs in CI | Time a run | Timepoints (accepted, rejected) | Plan's budget |
 |---|---|---|---|---|---|
-| store_return | macro, start-up and 64 operations, reltol 1e-4 | 5 | 2,870 to 3,448 s (3,125 s at tt) | 23,517 and 9,698 at tt | 20 min |
-| wake | slice, 21 cycles | 5 | 333 to 372 s | 3,798 and 1,461 at tt | 3 min |
-| read_margin | four cells, replica, search and read transients, two DC sweeps (reltol 5e-4 in the CI run, 1e-4 since) | 150 | 6 to 14 s | | 20 s |
-| read_margin, since the CI run | as above, with the decoder's read path, a fourth search cycle, four DC sweeps and a 1 ns step; 30 at ff and 0.55 V as well | 180 | 30 to 40 s, eight runs sharing the cores (`signoff sim`, fs_hot) | | 20 s |
-| write_mismatch | two mismatch cells written through the write driver, 4 cycles | 60 | about 2 s | | |
-| tile_rw | extracted tile, 39 cycles, reltol 5e-4 (tile configuration) | 5 | 514 to 583 s (514 s at tt), two at a time with the machine's load near 11 | 3,008 and 473 at tt | tile, 12 min in all |
+| store_return | macro, start-up and 64 operations, reltol 1e-4 | 5 | 2,754 to 3,383 s (3,068 s at tt) | 23,517 and 9,698 at tt | 20 min |
+| wake | slice, 21 cycles | 5 | 301 to 372 s | 3,798 and 1,461 at tt | 3 min |
+| read_margin | four cells, replica, decoder's read path, search and read transients, four DC sweeps, 1 ns step; 30 at ff and 0.55 V as well | 180 | 14 to 26 s | | 20 s |
+| write_mismatch | two mismatch cells written through the write driver, 4 cycles | 60 | 1.5 to 3.0 s | | |
 | retain | one cell, two DC sweeps | 150 | about 1 s | | 5 s |
-| access | macro, start-up and 7 cycles | 1 | 404 s | 2,156 and 854 | 5 min |
-| sleep | slice, 50 us (40 us in the CI run) | 1 | 203 s | 2,744 and 897 | 5 min |
-| power | slice, 17 cycles at 0.6 V and at 0.5 V, reltol 1e-4 | 2 | 421 s and 412 s | 5,226 and 2,120 at 0.6 V | 5 min |
-| bitline_128 | four cells on a 128-cell column | 5 | 2 to 3 s | | 2 min |
-| rowdec_unit | decoder, 130 cycles over all addresses | 5 | 226 to 263 s | 10,308 and 2,177 at tt | |
-| inlatch_unit | flip-flops on the macro's clock path | 5 | 43 to 59 s | 2,635 and 133 at tt | |
-| model, since the CI run | three block runs, the fit and the model in Icarus | 5 | 57 to 76 s of ngspice analysis a corner (`signoff sim`) | 1,635 and 62 in the access run at ss_cold | 4 min |
-| logic, since the CI run | Yosys read, Icarus reset test, Verilator bench of 22 cases | 1 | about 25 s wall (`signoff sim`) | | 10 min with the flow |
-| flow, since the CI run | stock flow of the control block on two cores, two slack runs | 1 | 93 s wall (`signoff sim`) | | with the logic |
-| ctrl_gates, since the CI run | synthesized control netlist, 20 clock edges | 5 | 50 to 59 s wall a corner (`signoff sim`) | | |
+| access | macro, start-up and 7 cycles | 1 | 397 s | 2,156 and 854 | 5 min |
+| sleep | slice, 50 us | 1 | 204 s | 2,844 and 897 | 5 min |
+| power | slice, 17 cycles at 0.6 V and at 0.5 V, reltol 1e-4 | 2 | 412 s and 378 s | 5,226 and 2,120 at 0.6 V | 5 min |
+| bitline_128 | four cells on a 128-cell column | 5 | 2.8 to 3.7 s | | 2 min |
+| rowdec_unit | decoder, 130 cycles over all addresses | 5 | 191 to 217 s | 10,308 and 2,177 at tt | |
+| inlatch_unit | flip-flops on the macro's clock path | 5 | 41 to 57 s | 2,635 and 133 at tt | |
+| ctrl_gates | synthesized control netlist, 20 clock edges | 5 | 29 to 40 s | 1,345 and 140 at tt | |
+| model | three block runs, the fit and the model in Icarus | 5 | 34 to 38 s of ngspice analysis a corner | 1,635 and 62 in the access run at ss_cold | 4 min |
+| logic | Yosys read, Icarus reset test, Verilator bench of 22 cases | 1 | about 15 s wall | | 10 min with the flow |
+| flow | stock flow of the control block on two cores, two slack runs | 1 | about 54 s wall | | with the logic |
+| tile_rw | extracted tile, 39 cycles, reltol 5e-4 (tile configuration) | 5 | 288 to 363 s (307 s at tt) | 3,008 and 473 at tt | tile, 12 min in all |
 
-The tile_rw runs take about 45 CPU minutes for five corners against the 12 minutes planned
-for the tile, and the read-margin runs now take about twice the plan's 20 s. The
-store-and-return run misses its budget by about 2.6 times and the wake run by about 2
-times, and the CI run (58 minutes) misses the specification's 30-minute aim; all three stand
-in the pending list. The store-and-return run needs reltol 1e-4, because at 5e-4 it stopped
-with "timestep too small" at three corners (design note on tolerance and solver); at 5e-4 the
-tt run took 1,852 s.
+The store-and-return run misses its budget by about 2.6 times and the wake run by about 2
+times, the read-margin runs take up to 1.3 times the plan's 20 s, and the tile_rw runs take
+about 26 CPU minutes for five corners against the 12 minutes planned for the tile; all stand
+in the pending list. The whole CI run (67 minutes) misses the specification's 30-minute aim,
+since the five store-and-return runs alone take 46 to 56 minutes each. The store-and-return
+run needs reltol 1e-4, because at 5e-4 it stopped with "timestep too small" at three corners
+(design note on tolerance and solver); at 5e-4 the tt run took 1,852 s.
 
 ## 7 Repository
 
