@@ -5,100 +5,9 @@
 
 .include "../netlists/ctrl_gates.sp"
 
-* supply
-Vdd vdd 0 {vdd}
-
-* clock, 4 MHz, through the pad driver's resistance
-Vclk clk_src 0 pulse(0 {vdd} 249n 2n 2n 123n 250n)
-Rclk clk_src clk 2k
-
-* Sources and vectors below are printed by tools/gen_ctrl_gates.py --expect,
-* and the test of the generator compares them with this deck.
-* inputs, changing at the falling clock edge, rising edge k at 250 * (k + 1) ns
-Vrst_n  rst_n_src 0 pwl(0 0 375n 0 377n {vdd})
-Rrst_n  rst_n_src rst_n 2k
-Vsleep  sleep_src 0 pwl(0 0 1875n 0 1877n {vdd} 2875n {vdd} 2877n 0)
-Rsleep  sleep_src sleep 2k
-Vcmp    cmp_src 0 pwl(0 0 875n 0 877n {vdd} 1375n {vdd} 1377n 0 3625n 0 3627n {vdd} 4625n {vdd} 4627n 0)
-Rcmp    cmp_src cmp 2k
-
 Xctrl clk rst_n sleep cmp trim0 trim1 trim2 cal actb retb perb ready outen sat vdd 0 ctrl_gates
 
-* output loads, 10 fF a pin
-Ctrim0 trim0 0 10f
-Ctrim1 trim1 0 10f
-Ctrim2 trim2 0 10f
-Ccal   cal   0 10f
-Cactb  actb  0 10f
-Cretb  retb  0 10f
-Cperb  perb  0 10f
-Cready ready 0 10f
-Couten outen 0 10f
-Csat   sat   0 10f
-
-.save v(clk) v(vdd) v(trim0) v(trim1) v(trim2) v(cal) v(actb) v(retb) v(perb) v(ready) v(outen) v(sat)
-
-.control
-set num_threads=1
-tran 2n 5250n 0 10n
-
-* expected outputs after rising edges 0 to 19, from the RTL in Icarus
-compose expect_trim0  values 0 0 0 1 1 1 1 1 1 0 0 0 0 0 0 1 1 1 1 1
-compose expect_trim1  values 0 0 1 1 1 1 1 1 1 0 0 0 0 0 1 1 1 1 1 1
-compose expect_trim2  values 1 1 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 1 1 1
-compose expect_cal    values 0 1 1 1 1 0 0 0 0 0 0 0 0 1 1 1 1 0 0 0
-compose expect_actb   values 0 0 0 0 0 0 0 0 1 1 1 1 0 0 0 0 0 0 0 0
-compose expect_retb   values 1 1 1 1 1 1 1 1 0 0 0 0 1 1 1 1 1 1 1 1
-compose expect_perb   values 0 0 0 0 0 0 0 0 0 1 1 0 0 0 0 0 0 0 0 0
-compose expect_ready  values 0 0 0 0 0 1 1 0 0 0 0 0 0 0 0 0 0 1 1 1
-compose expect_outen  values 0 0 0 0 0 0 1 1 0 0 0 0 0 0 0 0 0 0 1 1
-compose expect_sat    values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1
-
-meas tran vdd_level find v(vdd) at=100n
-let half = vdd_level / 2
-
-* every output 10 ns before the next rising edge
-* An unreadable level or vector counts as an error, because only matches are counted.
-let checks = 0
-let matches = 0
-let k = 0
-while k < 20
-  let tsample = 250n * (k + 1) + 240n
-  foreach out trim0 trim1 trim2 cal actb retb perb ready outen sat
-    let want = expect_$out
-    meas tran level find v($out) at=$&tsample
-    let got = level gt half
-    if got eq want[k]
-      let matches = matches + 1
-    end
-    let checks = checks + 1
-  end
-  let k = k + 1
-end
-let errors = checks - matches
-print checks
-print errors
-
-* slowest rising clock edge to any output change, both at half the supply
-* A delay that cannot be measured keeps its 1 s start value and fails the row.
-let clk_to_out_ns = 0
-let k = 1
-while k < 20
-  let tstart = 250n * (k + 1) - 5n
-  foreach out trim0 trim1 trim2 cal actb retb perb ready outen sat
-    let want = expect_$out
-    if want[k] ne want[k - 1]
-      let delay = 1
-      meas tran delay trig v(clk) val=$&half rise=1 td=$&tstart targ v($out) val=$&half cross=1 td=$&tstart
-      if delay * 1e9 gt clk_to_out_ns
-        let clk_to_out_ns = delay * 1e9
-      end
-    end
-  end
-  let k = k + 1
-end
-print clk_to_out_ns
-rusage all
-.endc
+* supply, clock, inputs, loads and checks
+.include "ctrl_gates_checks.inc"
 
 .end

@@ -112,15 +112,15 @@ write under mismatch (R28); its figures are in the README's results section.
      - Address and data never pass through standard cells. The synthesized
        control netlist runs on the kit's standard-cell transistors at every
        corner, and the d_cosim outputs carry 22 ns, which bounds the
-       synthesized netlist's clock-to-output at ss_cold; the routed block
-       gives 38.7 ns (one run by hand), and with 39 ns the wake and access
-       decks stopped at some corners (open list; the synthesized
-       netlist gives 18.4 ns, note on the control delay in the macro
-       decks).
+       synthesized netlist's clock-to-output at ss_cold (18.4 ns); the
+       routed block gives 26.2 ns, and with 27 and 39 ns the wake and
+       access decks stopped at some corners (open list; note on the
+       control delay in the macro decks).
      - ``ctrl_gates`` at five corners (rows ``ctrl_gates_function`` and
        ``ctrl_gates_delay``); ``flow`` (routing, setup and hold at the slow
-       and fast Liberty corners with a 5 % derate). The routed netlist has no
-       bench of its own yet (open list).
+       and fast Liberty corners with a 5 % derate); ``ctrl_routed`` at five
+       corners on the routed netlist (rows ``ctrl_routed_function`` and
+       ``ctrl_routed_delay``, the second missed and on the open list).
    * - R12
      - The trip point lies beyond code 0 or 7 and READY rises anyway.
      - minor

@@ -29,9 +29,18 @@ export MAKE_TRACKS   = $(PROJECT_ROOT)/flow/make_tracks.tcl
 export FASTROUTE_TCL = $(PROJECT_ROOT)/flow/fastroute.tcl
 
 # clock tree
-# Liberty's fanout limit of 8 binds the clock tree too.
+# Liberty's fanout limit of 8 binds the clock tree too, so the 14 flip-flops
+# take a root and two sink buffers. At 0.55 V and ss the two stages of
+# sg13g2_buf_4 cost about 14 ns of clock-to-output; sg13g2_buf_16 halves that
+# (note on the control clock-to-output).
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+export CTS_BUF_LIST     = sg13g2_buf_16
+
+# ports
+# The macro drives the inputs and loads the outputs with 10 fF inside its own
+# boundary, so a port buffer only adds a stage (6.5 ns at ss_cold).
+export DONT_BUFFER_PORTS = 1
 
 # repair
 export HOLD_SLACK_MARGIN  = 0.1

@@ -4,7 +4,7 @@
 
 PYTHON ?= python3
 
-.PHONY: ctrl-gates flow
+.PHONY: ctrl-gates flow ctrl-routed
 
 # gate netlist, regenerated with the other netlists
 netlists: ctrl-gates
@@ -14,3 +14,9 @@ ctrl-gates:
 # routed block, slack and violations
 flow:
 	$(PYTHON) flow/run_flow.py
+
+# routed block as kit cell SPICE, for the ctrl_routed bench; needs the flow's
+# final netlist, so it is not part of make netlists
+ROUTED_VERILOG := build/flow/results/ihp-sg13g2/pistil_ctrl/base/6_final.v
+ctrl-routed: flow
+	$(PYTHON) tools/gen_ctrl_gates.py --routed $(ROUTED_VERILOG) --output netlists/ctrl_routed.sp

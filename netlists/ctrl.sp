@@ -11,10 +11,10 @@ Ain [CMP SLEEP RST_N CLK] [cmp_d sleep_d rst_n_d clk_d] ctrl_in
 * logic
 * The 22 ns output delay bounds the synthesized control netlist's slowest
 * clock-to-output on transistors at ss_cold into 10 fF (18.4 ns, ctrl_gates
-* bench). The routed block gives 38.7 ns (one run by hand, no wire RC), but
-* with 39 ns and with 19 ns here the wake and access decks stop with
-* "timestep too small" at some corners (note on the control delay in the
-* macro decks), so the delay that ran at every corner stays.
+* bench). The routed block gives 26.2 ns (ctrl_routed bench, no wire RC), but
+* with 19, 27 and 39 ns here the wake and access decks stop with "timestep
+* too small" at some corners (note on the control delay in the macro decks),
+* so the delay that ran at every corner stays.
 Alogic [cmp_d sleep_d rst_n_d clk_d]
 +      [outen_d sat_d ready_d perb_d ret_on_d actb_d cal_d t2_n_d t1_d t0_d] ctrl_logic
 .model ctrl_logic d_cosim simulation="$ROOT/build/cosim/pistil_ctrl_cosim.so" delay=22n

@@ -20,14 +20,29 @@ the bench reads about 1.1 ns high. The coarse step was kept because it halves th
 
 ## 3 Fix
 
-The co-simulated logic in the macro decks keeps its 22 ns, which bounds the synthesized
-netlist's 18.4 ns; the control gate bench runs that netlist at every corner, and its row
-holds it within the same 22 ns. Carrying the routed figure, 39 ns, made the wake and access
-decks stop at some corners (note on the control delay in the macro decks). The routed figure
-comes from one run by hand at ss_cold, not from a bench of the configuration, so it stays on
-the open list.
+The flow now leaves the ports unbuffered and builds its clock tree from sg13g2_buf_16, and
+the routed block gives 26.2 ns at ss_cold. The macro drives the block's inputs and loads its
+outputs inside its own boundary, so the port buffers only added a stage. The Liberty's
+fanout limit of 8 keeps two clock stages for the 14 flip-flops. Each attempt below was one
+run of the flow (`make flow`) and the control gate bench on its final netlist at ss_cold; the
+third is what the flow now does.
 
-| Netlist                  | Corner  | Clock to output (ns) |
-|--------------------------|---------|---------------------:|
-| synthesized, 75 cells    | ss_cold | 18.36                |
-| routed, 98 cells, no RC  | ss_cold | 38.70                |
+| Attempt | Flow change | Routed clock to output at ss_cold (ns) |
+|---|---|---:|
+| first cut | port buffers, two stages of sg13g2_buf_4 | 38.70 |
+| 1 | no port buffers | 32.24 |
+| 2 | as 1, sink clusters of 16 | 32.24 (CTS still clusters 8) |
+| 3 | as 1, sg13g2_buf_16 in the clock tree | 26.16 |
+
+Setup slack stays 198.24 ns and hold slack 0.111 ns, with no routing violation. The
+`ctrl_routed` bench now runs the routed netlist (`netlists/ctrl_routed.sp`, written by
+`make ctrl-routed`) at every corner, and its delay row holds it against the 22 ns that the
+co-simulated logic carries in the macro decks. The row is missed by 4.2 ns and stays on the
+open list: the macro decks stopped at 27 ns as they did at 19 and 39 ns (note on the control
+delay in the macro decks), so they keep 22 ns, which bounds the synthesized netlist's 18.4 ns.
+
+| Netlist | Corner | Clock to output (ns) |
+|---|---|---:|
+| synthesized, 75 cells | ss_cold | 18.36 |
+| routed, first cut, 98 cells, no RC | ss_cold | 38.70 |
+| routed, 86 cells, no RC | ss_cold | 26.16 |

@@ -24,6 +24,10 @@ only as the first column says.
 | 19 ns | wake | tt, sf_cold | stop at 3.39337 us and 3.41385 us |
 | 19 ns | access | ss_cold | stop at 1.83454 us |
 | 19 ns | power | tt | ran through: 2.048 uW |
+| 27 ns | wake | tt, ss_cold, sf_cold | stop at 3.39337 us, 1.5233 us and 1.1637 us |
+| 27 ns | wake | ff_hot, fs_hot | ran through |
+| 27 ns | access | ss_cold | stop at 2.83961 us |
+| 27 ns | sleep, power | ff_hot, tt | ran through: 0.494 uA, 2.048 uW |
 
 Where a deck ran through, every data check passed, so the macro works with the routed
 block's delay wherever it was simulated.
@@ -42,7 +46,10 @@ control outputs fall against the other edges of the deck.
 
 The co-simulated delay stays at 22 ns, the value with which every macro deck ran through at
 every corner in CI. It bounds the synthesized netlist's 18.4 ns, and the control gate bench's
-delay row holds that netlist within it. The routed block's 38.7 ns is not carried by the
-macro decks, which stays on the open list with these three attempts (39 ns, 39 ns at reltol
-1e-4, 39 ns with a 1 ns step). The next step is to find the stiff node of the input latches'
-simultaneous flip, or to bring the routed block's delay down with one buffer stage less.
+delay row holds that netlist within it. The routed block, since brought down to 26.2 ns
+(note on the control clock-to-output), is not carried by the macro decks; its delay row
+stays on the open list with these attempts (39 ns, 39 ns at reltol 1e-4, 39 ns with a 1 ns
+step, 27 ns). The wake deck stopped at 3.39337 us at tt with both 19 ns and 27 ns, and at
+1.5233 us at ss_cold with both 27 ns and 39 ns, so the stops sit at fixed instants of the
+sequence that the control delay only uncovers or hides. The next step is to find the stiff node of the input
+latches' simultaneous flip.
