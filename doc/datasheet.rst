@@ -17,8 +17,9 @@ a third switch turns the periphery rail off in sleep.
 
 Every figure in this datasheet names the run that made it and whether it comes from the
 real-number model, the schematic or the extracted tile. "CI run" is ``bash .ci/run`` on a clean
-clone of the commit "Co-simulated control delay kept at 22 ns, which bounds the synthesized
-netlist; the stops at 19 and 39 ns recorded" (2026-12-22, empty HOME), in which the macro's
+clone of the commit "Routed control block without port buffers and with a buf_16 clock tree,
+its transistor bench and delay row; 27 ns in the macro decks recorded" (2026-12-23, empty
+HOME), in which the macro's
 array is the schematic array (far column and far row as transistor cells). The figures of the
 model, the logic and the flow were taken first with ``signoff sim`` on the commits that added
 them and read the same in the CI run.

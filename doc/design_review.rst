@@ -9,9 +9,9 @@ The plan was reviewed before design work by reading and hand arithmetic. The tab
 below keeps each finding with its failing case, its severity, the fix that was
 adopted, and the test or run that covers it. A run named here is a bench of
 ``signoff/pistil.toml``; a part that is not built yet is named with the work that
-will carry it. Every bench named below ran in the CI run on the commit "Co-simulated
-control delay kept at 22 ns, which bounds the synthesized netlist; the stops at 19 and
-39 ns recorded" (2026-12-22), among them those behind R15, R16, R18, R24 and R25 and the
+will carry it. Every bench named below ran in the CI run on the commit "Routed control
+block without port buffers and with a buf_16 clock tree, its transistor bench and delay row;
+27 ns in the macro decks recorded" (2026-12-23), among them those behind R15, R16, R18, R24 and R25 and the
 write under mismatch (R28); its figures are in the README's results section.
 
 .. list-table::

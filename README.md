@@ -74,13 +74,14 @@ that starts the read's evaluate half to the last DOUT bit at half supply.
 
 ## 3 Results
 
-"CI run" is the run of `bash .ci/run` on a clean clone of the commit "Co-simulated control
-delay kept at 22 ns, which bounds the synthesized netlist; the stops at 19 and 39 ns recorded"
-on 2026-12-22 (started 23:53 UTC) with an empty HOME. It took 67 minutes of wall time on this
-8-core machine, one ngspice thread a run (about 421 CPU minutes of ngspice time), and gave
-SIGNOFF OPEN for the macro (`signoff/pistil.toml`, 30 of its 35 rows met, the five missed
-each on the pending list, all three planted faults caught) and SIGNOFF PASS for the tile
-(`signoff/tile.toml`). Every figure below is from that run unless a row says otherwise. The
+"CI run" is the run of `bash .ci/run` on a clean clone of the commit "Routed control block
+without port buffers and with a buf_16 clock tree, its transistor bench and delay row; 27 ns in
+the macro decks recorded" on 2026-12-23 (started 01:38 UTC) with an empty HOME. It took 61
+minutes of wall time on this 8-core machine, one ngspice thread a run (about 390 CPU minutes
+of ngspice time), exited 0, and gave SIGNOFF OPEN for the macro (`signoff/pistil.toml`, 31 of
+its 37 rows met, the six missed each on the pending list, all three planted faults caught)
+and SIGNOFF PASS for the tile (`signoff/tile.toml`). The CI run before it, on the commit
+before the flow change, gave the same figures for every row the two share. Every figure below is from that run unless a row says otherwise. The
 macro's rows are judged on the schematic array (the far column and far row as transistor
 cells, section 1), with fixed seeds 1 to 30 for the mismatch rows; only the tile's own row
 runs on the extracted tile.
@@ -198,7 +199,7 @@ macro's store-and-return run does not use the extracted tile yet (pending list).
 ### 3.3 Model, logic and flow
 
 The rows below came with the real-number model, the logic bench and the flow. Their figures
-are from the CI run and equal those of the `signoff sim` runs, one corner at a time, on the
+are from the CI run and, for the model and logic, equal those of the `signoff sim` runs on the
 commits that added them ("Real-number model of the macro with its fitted bench, and the
 replica access-length fault" and the commit before it).
 
@@ -272,28 +273,29 @@ timepoints. The plan's budget is beside it.
 
 | Bench | Scope | Runs in CI | Time a run | Timepoints (accepted, rejected) | Plan's budget |
 |---|---|---|---|---|---|
-| store_return | macro, start-up and 64 operations, reltol 1e-4 | 5 | 2,754 to 3,383 s (3,068 s at tt) | 23,517 and 9,698 at tt | 20 min |
-| wake | slice, 21 cycles | 5 | 301 to 372 s | 3,798 and 1,461 at tt | 3 min |
-| read_margin | four cells, replica, decoder's read path, search and read transients, four DC sweeps, 1 ns step; 30 at ff and 0.55 V as well | 180 | 14 to 26 s | | 20 s |
+| store_return | macro, start-up and 64 operations, reltol 1e-4 | 5 | 2,540 to 3,105 s (2,790 s at tt) | 23,517 and 9,698 at tt | 20 min |
+| wake | slice, 21 cycles | 5 | 276 to 333 s | 3,798 and 1,461 at tt | 3 min |
+| read_margin | four cells, replica, decoder's read path, search and read transients, four DC sweeps, 1 ns step; 30 at ff and 0.55 V as well | 180 | 13 to 24 s | | 20 s |
 | write_mismatch | two mismatch cells written through the write driver, 4 cycles | 60 | 1.5 to 3.0 s | | |
 | retain | one cell, two DC sweeps | 150 | about 1 s | | 5 s |
-| access | macro, start-up and 7 cycles | 1 | 397 s | 2,156 and 854 | 5 min |
-| sleep | slice, 50 us | 1 | 204 s | 2,844 and 897 | 5 min |
-| power | slice, 17 cycles at 0.6 V and at 0.5 V, reltol 1e-4 | 2 | 412 s and 378 s | 5,226 and 2,120 at 0.6 V | 5 min |
+| access | macro, start-up and 7 cycles | 1 | 359 s | 2,156 and 854 | 5 min |
+| sleep | slice, 50 us | 1 | 173 s | 2,844 and 897 | 5 min |
+| power | slice, 17 cycles at 0.6 V and at 0.5 V, reltol 1e-4 | 2 | 377 s and 378 s | 5,226 and 2,120 at 0.6 V | 5 min |
 | bitline_128 | four cells on a 128-cell column | 5 | 2.8 to 3.7 s | | 2 min |
-| rowdec_unit | decoder, 130 cycles over all addresses | 5 | 191 to 217 s | 10,308 and 2,177 at tt | |
-| inlatch_unit | flip-flops on the macro's clock path | 5 | 41 to 57 s | 2,635 and 133 at tt | |
-| ctrl_gates | synthesized control netlist, 20 clock edges | 5 | 29 to 40 s | 1,345 and 140 at tt | |
-| model | three block runs, the fit and the model in Icarus | 5 | 34 to 38 s of ngspice analysis a corner | 1,635 and 62 in the access run at ss_cold | 4 min |
+| rowdec_unit | decoder, 130 cycles over all addresses | 5 | 198 to 211 s | 10,308 and 2,177 at tt | |
+| inlatch_unit | flip-flops on the macro's clock path | 5 | 39 to 57 s | 2,635 and 133 at tt | |
+| ctrl_gates | synthesized control netlist, 20 clock edges | 5 | 23 to 29 s | 1,345 and 140 at tt | |
+| ctrl_routed | routed control netlist, 20 clock edges | 5 | 46 to 52 s | 2,058 and 485 at tt | |
+| model | three block runs, the fit and the model in Icarus | 5 | 33 to 42 s of ngspice analysis a corner | 1,635 and 62 in the access run at ss_cold | 4 min |
 | logic | Yosys read, Icarus reset test, Verilator bench of 22 cases | 1 | about 15 s wall | | 10 min with the flow |
-| flow | stock flow of the control block on two cores, two slack runs | 1 | about 54 s wall | | with the logic |
-| tile_rw | extracted tile, 39 cycles, reltol 5e-4 (tile configuration) | 5 | 288 to 363 s (307 s at tt) | 3,008 and 473 at tt | tile, 12 min in all |
+| flow | stock flow of the control block on two cores, two slack runs | 1 | about 57 s wall | | with the logic |
+| tile_rw | extracted tile, 39 cycles, reltol 5e-4 (tile configuration) | 5 | 268 to 320 s (293 s at tt) | 3,008 and 473 at tt | tile, 12 min in all |
 
 The store-and-return run misses its budget by about 2.6 times and the wake run by about 2
 times, the read-margin runs take up to 1.3 times the plan's 20 s, and the tile_rw runs take
-about 26 CPU minutes for five corners against the 12 minutes planned for the tile; all stand
-in the pending list. The whole CI run (67 minutes) misses the specification's 30-minute aim,
-since the five store-and-return runs alone take 46 to 56 minutes each. The store-and-return
+about 24 CPU minutes for five corners against the 12 minutes planned for the tile; all stand
+in the pending list. The whole CI run (61 minutes) misses the specification's 30-minute aim,
+since the five store-and-return runs alone take 42 to 52 minutes each. The store-and-return
 run needs reltol 1e-4, because at 5e-4 it stopped with "timestep too small" at three corners
 (design note on tolerance and solver); at 5e-4 the tt run took 1,852 s.
 
