@@ -69,11 +69,22 @@ PERIOD_NS = 250
 # Synthesis
 # ------------------------------------------------------------------------------
 
+def yosys_json(commands, workdir, what, env=None):
+    """Run Yosys's commands in workdir and return its JSON of the design."""
+    netlist = pathlib.Path(workdir) / "netlist.json"
+    script = "; ".join(commands + [f"write_json {netlist}"])
+    result = subprocess.run(["yosys", "-q", "-p", script], cwd=workdir, env=env,
+                            capture_output=True, text=True, timeout=600)
+    if result.returncode != 0:
+        sys.stderr.write(result.stdout + result.stderr)
+        raise RuntimeError(f"yosys failed on {what}")
+    return json.loads(netlist.read_text())
+
+
 def synthesize(workdir):
     """Map the RTL to sg13g2_stdcell cells and return Yosys's JSON netlist."""
-    netlist = pathlib.Path(workdir) / "ctrl.json"
     dont_use = " ".join(f"-dont_use {cell}" for cell in DONT_USE)
-    script = "; ".join([
+    commands = [
         f"read_liberty -lib {LIBERTY}",
         f"read_slang {RTL} --top {TOP}",
         f"synth -top {TOP} -flatten",
@@ -84,17 +95,10 @@ def synthesize(workdir):
         "hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO",
         "opt_clean",
         "check -assert",
-        f"write_json {netlist}",
-    ])
-
+    ]
     # abc hangs where TERM is unset or dumb and TMPDIR is long.
     env = dict(os.environ, TMPDIR="/tmp", TERM="xterm")
-    result = subprocess.run(["yosys", "-q", "-p", script], cwd=workdir, env=env,
-                            capture_output=True, text=True, timeout=600)
-    if result.returncode != 0:
-        sys.stderr.write(result.stdout + result.stderr)
-        raise RuntimeError("yosys failed")
-    return json.loads(netlist.read_text())
+    return yosys_json(commands, workdir, "the RTL", env=env)
 
 
 def read_routed(verilog, workdir):
@@ -102,19 +106,12 @@ def read_routed(verilog, workdir):
     verilog = pathlib.Path(verilog).resolve()
     if not verilog.is_file():
         raise FileNotFoundError(f"{verilog}: no routed netlist; run make flow first")
-    netlist = pathlib.Path(workdir) / "routed.json"
-    script = "; ".join([
+    commands = [
         f"read_liberty -lib {LIBERTY}",
         f"read_verilog {verilog}",
         f"hierarchy -check -top {TOP}",
-        f"write_json {netlist}",
-    ])
-    result = subprocess.run(["yosys", "-q", "-p", script], cwd=workdir,
-                            capture_output=True, text=True, timeout=600)
-    if result.returncode != 0:
-        sys.stderr.write(result.stdout + result.stderr)
-        raise RuntimeError("yosys failed on the routed netlist")
-    return json.loads(netlist.read_text())
+    ]
+    return yosys_json(commands, workdir, "the routed netlist")
 
 
 def cell_pins(spice_text):
@@ -290,17 +287,16 @@ def main(argv=None):
     if args.routed:
         # The routed netlist holds only logic and buffers; fill and tap cells
         # stay in the layout, so every cell must have kit SPICE.
-        with tempfile.TemporaryDirectory() as workdir:
-            design = read_routed(args.routed, workdir)
-        lines, counts = to_spice(design, pins_of)
-        write_netlist(lines, counts, args.output, subckt="ctrl_routed", source=ROUTED_SOURCE,
-                      title="routed pistil_ctrl as sg13g2_stdcell cells, no wire RC")
-        print(f"{args.output}: {sum(counts.values())} cells")
-        return 0
+        def read(workdir):
+            return read_routed(args.routed, workdir)
+        header = {"subckt": "ctrl_routed", "source": ROUTED_SOURCE,
+                  "title": "routed pistil_ctrl as sg13g2_stdcell cells, no wire RC"}
+    else:
+        read, header = synthesize, {}
     with tempfile.TemporaryDirectory() as workdir:
-        design = synthesize(workdir)
+        design = read(workdir)
     lines, counts = to_spice(design, pins_of)
-    write_netlist(lines, counts, args.output)
+    write_netlist(lines, counts, args.output, **header)
     print(f"{args.output}: {sum(counts.values())} cells")
     return 0
 
