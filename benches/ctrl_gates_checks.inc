@@ -36,6 +36,11 @@ Csat   sat   0 10f
 
 .control
 set num_threads=1
+
+* no transient operating point
+* It does not hold the .ic values, so a cell or flip-flop can start flipped.
+* An operating point that fails must stop the run instead.
+optran 1 1 1 0 10u 0
 tran 2n 5250n 0 10n
 
 * expected outputs after rising edges 0 to 19, from the RTL in Icarus

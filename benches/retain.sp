@@ -34,6 +34,11 @@ Vqb_force qb_force 0 0
 .control
 set num_threads=1
 
+* no transient operating point
+* It does not hold the .ic values, so a cell or flip-flop can start flipped.
+* An operating point that fails must stop the run instead.
+optran 1 1 1 0 10u 0
+
 * state at measurement start
 * The rail is kept as a string, because vectors belong to the plot that made
 * them and the dc sweeps below start new plots.

@@ -313,6 +313,12 @@ Xrwl15 rwl15 rwl15_in vdd 0 sg13g2_buf_4
 
 .control
 set num_threads=1
+
+* no transient operating point
+* It does not hold the .ic values, so a cell or flip-flop can start flipped.
+* An operating point that fails must stop the run instead.
+optran 1 1 1 0 10u 0
+
 save rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15
 tran 25n 9.75u
 

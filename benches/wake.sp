@@ -46,6 +46,10 @@ Cready ready 0 10f
 .include "../netlists/slice_save.inc"
 
 .control
+* no transient operating point
+* It does not hold the .ic values, so a cell or flip-flop can start flipped.
+* An operating point that fails must stop the run instead.
+optran 1 1 1 0 10u 0
 tran 20n 5250n
 
 * half supply, for the edges and levels below

@@ -169,6 +169,11 @@ Cset  qset vss 10f
 
 .control
 set num_threads=1
+
+* no transient operating point
+* It does not hold the .ic values, so a cell or flip-flop can start flipped.
+* An operating point that fails must stop the run instead.
+optran 1 1 1 0 10u 0
 run
 rusage all
 
