@@ -64,7 +64,7 @@ write under mismatch (R28); its figures are in the README's results section.
        collapsed; the whole-circuit array holds only the far row and the
        far column as cells. Each bench sets its minutes. Reset leaves the
        periphery on, so start-up needs five cycles. The measured cost is
-       still over the plan's budget (README, section 5).
+       still over the plan's budget (README, section 6).
      - The CPU table in the README, measured per bench, and the CI wall
        time.
    * - R6

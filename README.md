@@ -12,12 +12,12 @@ the array between VDD and VRET, and a third switch turns the periphery rail off 
 
 Every block is a transistor circuit at schematic level with estimated wiring, the control
 logic runs as SystemVerilog through ngspice's d_cosim with a delay that bounds its synthesized
-standard cells (the routed block is slower, section 3.3), and the 16 x 16 tile of bit cells is drawn (section 3.2). In the whole-circuit benches
+standard cells (the routed block is slower, section 2.3), and the 16 x 16 tile of bit cells is drawn (section 2.2). In the whole-circuit benches
 the far column (64 cells) and the far row (16 cells) are transistor cells and every other cell
 is a collapsed transistor load; the extracted tile has not joined the macro runs yet (section
 3.2). A real-number model of the macro, fitted to block runs at each corner, carries access,
 margin, trim code and leakage, and the control logic is verified around it and taken through
-the kit's stock OpenROAD flow (section 3.3). The datasheet is `doc/datasheet.rst`.
+the kit's stock OpenROAD flow (section 2.3). The datasheet is `doc/datasheet.rst`.
 
 ## 1 Block diagram
 
@@ -42,37 +42,7 @@ The diagram shows one column in full; the other fifteen repeat it.
                                                      ─► NOR isolation (OUTEN) ─► DOUT
 ```
 
-## 2 Pins and timing
-
-Every input is captured on the rising clock edge by the macro's own flip-flops, READY among
-them. The clock high half precharges and decodes, and the low half evaluates a read or drives
-a write. The pins are listed below.
-
-| Pin | Direction | Function |
-|---|---|---|
-| CLK | in | 4 MHz clock; rising edge captures, low half evaluates |
-| RST_N | in | asynchronous reset, active low; periphery on, array on VDD, trim search, READY after the fifth edge |
-| SLEEP | in | sampled on the rising edge; high enters sleep, low wakes and searches again |
-| WEN | in | 1 writes, 0 reads; every cycle with READY captured high is a read or a write |
-| ADDR[5:0], DIN[15:0] | in | address and write data |
-| DOUT[15:0] | out | read data, changed at most once a read and held until the next; low while OUTEN is low |
-| READY | out | high while requests act; a request taken on an edge where READY is low does nothing |
-| VDD, VRET, VSS | supply | periphery and logic rail (0.55 to 0.65 V), retention rail (0.35 V), ground |
-
-The timing at the pins is given below. Setup and hold come from the flip-flop bench, which
-rebuilds the macro's clock path (the kit's clock buffer and the load of 24 flip-flops and
-the decoder) and drives the inputs through 2 kOhm. Access is timed from the falling edge
-that starts the read's evaluate half to the last DOUT bit at half supply.
-
-| Parameter | Value | Condition |
-|---|---|---|
-| Setup, inputs before the rising edge | 40 ns | ss_cold; the input flip-flops delay D to match the clock insertion |
-| Hold, inputs after the rising edge | 5 ns at most; 0.5 ns or less measured | every corner |
-| Read access from the falling edge | 120 ns at most (specification) | ss_cold, 0.55 V, 0 C |
-| Sleep entry | READY low up to 39 ns after edge S (routed control block at ss_cold, one run by hand; the macro runs carry 22 ns), array on VRET after S + 1, periphery off after S + 2 | edge S samples SLEEP high |
-| Wake | READY high after the sixth edge from the one that samples SLEEP low | |
-
-## 3 Results
+## 2 Results
 
 "CI run" is the run of `bash .ci/run` on a clean clone of the commit "Routed control block
 without port buffers and with a buf_16 clock tree, its transistor bench and delay row; 27 ns in
@@ -111,9 +81,9 @@ runs on the extracted tile.
 | write_time, write_slack, write_data (own rows): write of a mismatch cell | at most 125 ns; at least 0 ns; 0 | 13.5 ns; 104.1 ns; 0 | ss_cold, samples 2 and 30 | schematic | met |
 | rowdec_select (own row) | 0 wrong lines | 0 | all five | schematic | met |
 | input_hold, input_set (own rows) | 0 | 0 and 0 | all five | schematic | met |
-| model_access, model_access_slow, logic and flow rows | | section 3.3 | | | met |
-| ctrl_gates_function, ctrl_gates_delay, ctrl_routed_function (own rows) | | section 3.3 | | | met |
-| ctrl_routed_delay (own row): routed control block's clock to output | at most 22 ns | 26.2 ns (section 3.3) | ss_cold | routed block on transistors | missed (pending) |
+| model_access, model_access_slow, logic and flow rows | | section 2.3 | | | met |
+| ctrl_gates_function, ctrl_gates_delay, ctrl_routed_function (own rows) | | section 2.3 | | | met |
+| ctrl_routed_delay (own row): routed control block's clock to output | at most 22 ns | 26.2 ns (section 2.3) | ss_cold | routed block on transistors | missed (pending) |
 | tile_store_return (tile configuration): extracted tile, both patterns | 0 bit errors | 0 | all five | extracted tile (capacitance) | met |
 
 The rows that hold at every corner are given per corner below. The store-and-return figure
@@ -144,7 +114,7 @@ once VDDP has settled (14.7 mV at ff_hot). At ff_hot the parts were 48.8 nA from
 from VRET and 28.0 nA from the column's VDDM (438 pA a cell), with 7.4 nA returned by the
 column into VDDP.
 
-### 3.1 Write under mismatch and planted faults
+### 2.1 Write under mismatch and planted faults
 
 The write bench writes both values into two mismatch cells on the bitlines of a column,
 through the real write driver and a wordline driver of the decoder's depth, and times each
@@ -160,7 +130,7 @@ fault leaves out the tile's well tie (`tests/faults/tile_well_tie.patch`), and t
 finds the PMOS bodies unconnected. In the CI run each configuration's faults were caught (3
 of 3 for the macro, 1 of 1 for the tile).
 
-### 3.2 Drawn tile
+### 2.2 Drawn tile
 
 The 16 x 16 tile is drawn by a Magic script on the kit's device generators
 (`layout/tile16.tcl`, built by `make layout` into `build/layout/tile16.gds`). The bit cell is
@@ -196,7 +166,7 @@ wiring per cell is 6.5 fF on RWL, 4.1 fF on WWL and 1.5 fF on RBL, against the 0
 0.4 fF estimated. The macro's access and strobe timing have not been run with it yet, and the
 macro's store-and-return run does not use the extracted tile yet (pending list).
 
-### 3.3 Model, logic and flow
+### 2.3 Model, logic and flow
 
 The rows below came with the real-number model, the logic bench and the flow. Their figures
 are from the CI run and, for the model and logic, equal those of the `signoff sim` runs on the
@@ -239,16 +209,57 @@ ss_cold to 122.4 ns, over the specification's 120 ns (model bench on a patched c
 search's second step writing its code in reverse bit order (`tests/faults/search_bit_order.patch`)
 gives 176 failures in the logic bench.
 
+## 3 Pins and timing
+
+Every input is captured on the rising clock edge by the macro's own flip-flops, READY among
+them. The clock high half precharges and decodes, and the low half evaluates a read or drives
+a write. The pins are listed below.
+
+| Pin | Direction | Function |
+|---|---|---|
+| CLK | in | 4 MHz clock; rising edge captures, low half evaluates |
+| RST_N | in | asynchronous reset, active low; periphery on, array on VDD, trim search, READY after the fifth edge |
+| SLEEP | in | sampled on the rising edge; high enters sleep, low wakes and searches again |
+| WEN | in | 1 writes, 0 reads; every cycle with READY captured high is a read or a write |
+| ADDR[5:0], DIN[15:0] | in | address and write data |
+| DOUT[15:0] | out | read data, changed at most once a read and held until the next; low while OUTEN is low |
+| READY | out | high while requests act; a request taken on an edge where READY is low does nothing |
+| VDD, VRET, VSS | supply | periphery and logic rail (0.55 to 0.65 V), retention rail (0.35 V), ground |
+
+The timing at the pins is given below. Setup and hold come from the flip-flop bench, which
+rebuilds the macro's clock path (the kit's clock buffer and the load of 24 flip-flops and
+the decoder) and drives the inputs through 2 kOhm. Access is timed from the falling edge
+that starts the read's evaluate half to the last DOUT bit at half supply.
+
+| Parameter | Value | Condition |
+|---|---|---|
+| Setup, inputs before the rising edge | 40 ns | ss_cold; the input flip-flops delay D to match the clock insertion |
+| Hold, inputs after the rising edge | 5 ns at most; 0.5 ns or less measured | every corner |
+| Read access from the falling edge | 120 ns at most (specification) | ss_cold, 0.55 V, 0 C |
+| Sleep entry | READY low up to 39 ns after edge S (routed control block at ss_cold, one run by hand; the macro runs carry 22 ns), array on VRET after S + 1, periphery off after S + 2 | edge S samples SLEEP high |
+| Wake | READY high after the sixth edge from the one that samples SLEEP low | |
+
 ## 4 Use
 
-Two commands set up and exercise a fresh machine:
+The make targets are listed below. The first two set up and exercise a fresh machine.
 
 | Command | What it does |
 |---|---|
 | `make sim` | Builds the logic library and runs the store-and-return bench at tt, printing `bit_errors`; the run needs about 52 CPU minutes (section 6) |
 | `make test` | Builds the logic library and runs the pytest suite (measurement code and the logic co-simulation) |
+| `make signoff` | Runs `signoff run` on every configuration in `signoff/`, as CI does, and fails if any of them fails |
 | `make layout` | Draws the 16 x 16 tile with Magic into `build/layout/tile16.gds` (part of `make all`) |
 | `make flow` | Takes the control logic through the kit's stock OpenROAD flow and prints routing violations and slack |
+| `make clean`, `make distclean` | Remove what was built, keeping or also removing the Python environment |
+
+The first `make sim`, `make test` or `make signoff` makes a Python environment in
+`build/venv` from the machine's `python3` and installs numpy and pytest into it with pip from
+PyPI, which needs the network once. Make puts `build/venv/bin` first on the `PATH` of every
+command it runs, so the `python3` that the pytest suite and the benches' post-processing and
+command lines call is the environment's. The environment is kept through `make clean`, and
+`make distclean` removes it. CI (`.ci/run`) installs make, g++, python3 and python3-venv by
+apt, then runs `make distclean`, `make all`, `make test` and `make signoff` and prints
+`signoff/pending`.
 
 `make devices` prints the channel-length table behind every size (doc/notes/device-lengths.md).
 `make netlists` regenerates the tile, array, macro, decoder and stimulus files from their
@@ -259,9 +270,9 @@ generators in `tools/`; the generated files are committed and say so in their fi
 The project needs the machine's ngspice 45 (with the kit's OSDI models), Magic for the
 tile, Verilator for the d_cosim library and the logic bench, Icarus Verilog for the model and
 the reset test, Yosys (with read_slang) and OpenROAD-flow-scripts for the control block,
-Python 3 with numpy, scipy and pytest (matplotlib only for the plot scripts in `tools/`), and
-`signoff`, the sign-off command installed on this machine. `signoff run signoff/pistil.toml` judges the specification's
-rows; its last line is the verdict, and only SIGNOFF PASS is signed off. Open items are
+Python 3 with its venv module (numpy and pytest come into `build/venv`, section 4; matplotlib
+only for the plot scripts in `tools/`), and `signoff`, the sign-off command installed on this
+machine. `signoff run signoff/pistil.toml` judges the specification's rows; its last line is the verdict, and only SIGNOFF PASS is signed off. Open items are
 listed in `signoff/pending`, which CI prints.
 
 ## 6 Simulation cost
