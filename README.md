@@ -267,13 +267,14 @@ generators in `tools/`; the generated files are committed and say so in their fi
 
 ## 5 Tools
 
-The project needs the machine's ngspice 45 (with the kit's OSDI models), Magic for the
-tile, Verilator for the d_cosim library and the logic bench, Icarus Verilog for the model and
-the reset test, Yosys (with read_slang) and OpenROAD-flow-scripts for the control block,
-Python 3 with its venv module (numpy and pytest come into `build/venv`, section 4; matplotlib
-only for the plot scripts in `tools/`), and `signoff`, the sign-off command installed on this
-machine. `signoff run signoff/pistil.toml` judges the specification's rows; its last line is the verdict, and only SIGNOFF PASS is signed off. Open items are
-listed in `signoff/pending`, which CI prints.
+The project needs the machine's ngspice 45 (with the kit's OSDI models), Magic for the tile,
+Verilator for the d_cosim library and the logic bench, Icarus Verilog for the model and the
+reset test, Yosys (with read_slang) and OpenROAD-flow-scripts for the control block, Python 3
+with its venv module (numpy and pytest come into `build/venv`, section 4; matplotlib only for
+the plot scripts in `tools/`), and `signoff`, the sign-off command installed on this machine.
+`signoff run signoff/pistil.toml` judges the specification's rows; its last line is the
+verdict, and only SIGNOFF PASS is signed off. Open items are listed in `signoff/pending`,
+which CI prints.
 
 ## 6 Simulation cost
 
