@@ -14,14 +14,14 @@ Rdd      vdd_src  vdd 1
 Vret_src vret_src 0 {vret}
 Rret     vret_src vret 10
 
-* clock, 4 MHz, stopped low after edge 12
-Vclk clk_src 0 pulse(0 {vdd} 0 2n 2n 123n 250n 13)
+* clock, 4 MHz, stopped low after edge 13
+Vclk clk_src 0 pulse(0 {vdd} 0 2n 2n 123n 250n 14)
 Rclk clk_src clk 2k
 
-* reset released before edge 1, sleep asked after edge 8
+* reset released before edge 1, sleep asked after edge 9
 Vrst   rst_src   0 pwl(0 0 150n 0 152n {vdd})
 Rrst   rst_src   rst_n 2k
-Vsleep sleep_src 0 pwl(0 0 2005n 0 2007n {vdd})
+Vsleep sleep_src 0 pwl(0 0 2255n 0 2257n {vdd})
 Rsleep sleep_src sleep 2k
 
 * reads of row 50, which holds 1, so DOUT is high when sleep is asked
@@ -61,13 +61,13 @@ optran 1 1 1 0 10u 0
 tran 20n 50000n 0 100n
 
 * state at measurement start, the last read before sleep
-set tcheck = 1990n
-meas tran rail_vddm find v(vddm) at=1990n
-meas tran rail_vddp find v(vddp) at=1990n
+set tcheck = 2240n
+meas tran rail_vddm find v(vddm) at=2240n
+meas tran rail_vddp find v(vddp) at=2240n
 .include "../netlists/slice_state.inc"
 
 * DOUT high when sleep was asked, low in sleep
-meas tran dout_before_sleep find v(dout0) at=1990n
+meas tran dout_before_sleep find v(dout0) at=2240n
 meas tran dout_in_sleep find v(dout0) at=11000n
 
 * rails at the end of sleep, and 5 us before

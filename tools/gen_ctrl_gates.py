@@ -38,7 +38,8 @@ PINS = INPUTS + OUTPUTS + ["VDD", "VSS"]
 SEQUENCE = [
     # reset
     (0, 0, 0),
-    # search to code 3, no saturation
+    # header swap, then search to code 3, no saturation
+    (1, 0, 0),
     (1, 0, 0),
     (1, 0, 0),
     (1, 0, 1),
@@ -58,7 +59,6 @@ SEQUENCE = [
     (1, 0, 1),
     (1, 0, 1),
     (1, 0, 1),
-    (1, 0, 0),
     (1, 0, 0),
 ]
 
