@@ -67,8 +67,9 @@ macro's own flip-flops.
        drives a write.
    * - RST_N
      - in
-     - Asynchronous reset, active low. The periphery is switched on, the array goes to VDD,
-       the trim is searched, and READY rises after the fifth edge.
+     - Asynchronous reset, active low. The periphery is switched on while the array stays on
+       VRET. The first edge after release swaps the header pair, the trim is searched, and
+       READY rises after the sixth edge.
    * - SLEEP
      - in
      - Sampled on the rising edge. High enters sleep, low wakes the macro and searches the
@@ -129,8 +130,8 @@ inputs through 2 kOhm.
      - 26.2 ns for the routed block (no wire RC); the macro runs carry 22 ns
      - ss_cold, routed control block
    * - Start-up and wake
-     - READY after the fifth edge from reset, or the seventh from the edge that samples
-       SLEEP low
+     - READY after the sixth edge from the release of reset, or the seventh from the edge
+       that samples SLEEP low
      - every corner
 
 The timing diagram below shows a read followed by a write (``doc/plots/timing.png``, drawn by
@@ -307,7 +308,9 @@ trim against the replica column. Each of three search cycles reads the replica, 
 replica buffer at the trial code against a midpoint reference, and keeps or clears one bit,
 most significant first. A fourth comparison at the final code sets SAT when the trip point lies
 beyond either end of the range. The code is then applied to all sixteen buffers and READY
-rises. The whole sequence takes five clock edges from reset.
+rises. After reset the array stays on VRET, with the captured READY held clear, until the
+first clock edge swaps the header pair as in a wake, so a reset taken in sleep writes nothing
+into the retained words. The whole sequence takes six clock edges from the release of reset.
 
 The trip point at each code and the read margin it gives are shown below
 (``doc/plots/trim.png``, drawn by ``tools/plot_trim.py`` from the model bench's fitted

@@ -322,3 +322,13 @@ Each was checked against the design and the benches; the table keeps those that 
      - The decoder's unit bench steps all 64 addresses for reads and writes
        and fails unless exactly the addressed line rises.
      - ``rowdec_unit`` (row ``rowdec_select``) at five corners.
+   * - R36
+     - A reset taken in sleep drops PERB and ACTB together, so a captured
+       READY and WEN that power up high can fire a write wordline into a
+       retained word.
+     - serious
+     - Reset keeps the array on VRET and the captured READY clear while the
+       periphery comes up, and the first edge after release swaps the
+       header pair, as in a wake.
+     - ``reset_from_sleep`` (row ``reset_from_sleep``), with a write asked
+       in every cycle from sleep to READY and all 64 rows read back.

@@ -51,7 +51,7 @@ a write. The pins are listed below.
 | Pin | Direction | Function |
 |---|---|---|
 | CLK | in | 4 MHz clock; rising edge captures, low half evaluates |
-| RST_N | in | asynchronous reset, active low; periphery on, array on VDD, trim search, READY after the fifth edge |
+| RST_N | in | asynchronous reset, active low; periphery on and array kept on VRET, header swap on the first edge after release, trim search, READY after the sixth edge |
 | SLEEP | in | sampled on the rising edge; high enters sleep, low wakes and searches again |
 | WEN | in | 1 writes, 0 reads; every cycle with READY captured high is a read or a write |
 | ADDR[5:0], DIN[15:0] | in | address and write data |
