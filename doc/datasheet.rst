@@ -388,8 +388,10 @@ made.
   and 1.5 fF of RBL a cell) is far above the estimate that the schematic array carries.
 - A 128-cell read bitline (a stretch goal) reads 2 bits wrong at 0.55 V at four corners, and
   its run at ss_cold stops with "timestep too small" (CI run).
-- Reset during sleep drops the periphery and header controls together, so the captured READY
-  is not held clear while VDDP rises (found by reading the logic).
+- Reset now keeps the array on VRET until the first edge, but the bench that resets the
+  macro from sleep and reads back all 64 rows stopped with "timestep too small" at tt at
+  19.643 us, after every cell had held its word and rows 0 to 58 had read back correctly
+  (``signoff sim`` on branch reset-from-sleep).
 - The routed control block's clock-to-output is 26.2 ns at ss_cold (no wire RC), and the
   macro runs carry 22 ns, since with 27 and 39 ns the wake and access decks stopped with
   "timestep too small" at some corners.

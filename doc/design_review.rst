@@ -331,4 +331,6 @@ Each was checked against the design and the benches; the table keeps those that 
        periphery comes up, and the first edge after release swaps the
        header pair, as in a wake.
      - ``reset_from_sleep`` (row ``reset_from_sleep``), with a write asked
-       in every cycle from sleep to READY and all 64 rows read back.
+       in every cycle from sleep to READY and all 64 rows read back; not in
+       the CI run above, and pending after a "timestep too small" stop at
+       tt (``signoff sim`` on branch reset-from-sleep).

@@ -92,6 +92,7 @@ runs on the extracted tile.
 | store_return: every corner | 0 bit errors | 0 of 62 checks at each corner | all five | schematic | met |
 | wake: rail switch to first correct read | at most 4 us | 1.679 us (1.606 to 1.679) | ss_cold | schematic | met |
 | wake_data (own row): words across a wake, READY and SLEEP edges | 0 errors | 0 | all five | schematic | met |
+| reset_from_sleep (own row): reset while asleep, a write asked every cycle until READY, all 64 rows checked and read | 0 errors | no value: stopped with "timestep too small" at 19.643 us at tt, after 64 cells and 59 reads correct (`signoff sim` on branch reset-from-sleep, not the CI run) | tt | schematic | missed (pending) |
 | wake_saturation (own row): SAT after the wake search | 0 | set at every corner | all five | schematic | missed (pending) |
 | read_margin: after trim, least of 30 samples | at least 50 mV | 163.6 mV; 30 of 30 runs give a value at every corner | sf_cold, sample 8 | schematic | met |
 | read_margin_fast_low (own row): the same at ff and 0.55 V | at least 50 mV | 162.8 mV | ff_hot at 0.55 V, sample 11 | schematic | met |
@@ -279,6 +280,7 @@ timepoints. The plan's budget is beside it.
 | write_mismatch | two mismatch cells written through the write driver, 4 cycles | 60 | 1.5 to 3.0 s | | |
 | retain | one cell, two DC sweeps | 150 | about 1 s | | 5 s |
 | access | macro, start-up and 7 cycles | 1 | 359 s | 2,156 and 854 | 5 min |
+| reset_from_sleep | slice, 83 cycles, reset in sleep and 64 reads (`signoff sim` on branch reset-from-sleep, loaded machine) | 5 | 2,416 s at tt to its stop at 19.6 of 20.75 us | 17,304 and 6,733 at tt | 5 min |
 | sleep | slice, 50 us | 1 | 173 s | 2,844 and 897 | 5 min |
 | power | slice, 17 cycles at 0.6 V and at 0.5 V, reltol 1e-4 | 2 | 377 s and 378 s | 5,226 and 2,120 at 0.6 V | 5 min |
 | bitline_128 | four cells on a 128-cell column | 5 | 2.8 to 3.7 s | | 2 min |
