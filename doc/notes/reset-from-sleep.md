@@ -34,8 +34,10 @@ elapsed time on a shared, loaded machine.
 | model | tt | access 20.0 ns, 6.0 % from its transistor reference, 0 read errors | 94 s in three runs |
 | wake | tt | first read 1.616 us, 0 data errors, SAT set (pending) | 605 s |
 | wake | ss_cold | first read 1.679 us, 0 data errors, SAT set (pending) | 584 s |
-| sleep | ff_hot | 0.494 uA | see the report |
+| sleep | ff_hot | 0.494 uA | 354 s |
+| power | tt | 2.048 uW, 0 bit errors | 783 s |
 | reset_from_sleep | tt | stopped with "timestep too small" at 19.643 us | 2,416 s |
+| reset_from_sleep | ss_cold | stopped with "timestep too small" at 2.912 us | 317 s |
 
 The new `reset_from_sleep` bench starts awake, sleeps from edge 7, holds RST_N low from edge 10
 to edge 12 while asleep, and asks for a write of the complement into another row in every
@@ -48,3 +50,10 @@ to 58 were right. The run then stopped with "timestep too small" (cause unrecord
 read-phase stops of the slice benches (note on the slice time-step stops). Its last five reads
 were therefore counted as errors and the row has no value, so it stays on the pending list.
 No tolerance was changed.
+
+At ss_cold the run stopped with "timestep too small" (cause unrecorded) at 2.912 us, with
+RST_N low in sleep, 36 ns after the falling edge that follows edge 11, so it gives no value.
+
+A copy in which reset puts the array on VDD and raises READY until the first edge after
+release (not committed) ran to the end at tt and gave 6 errors: rows 0, 21 and 63 lost their
+words and read wrong, so the bench fails when a retained word changes.
