@@ -216,9 +216,9 @@ the least of 30 fixed-seed samples at each corner.
      - logic and model, CI run
    * - Control block through the kit's flow
      - no routing violation, no negative slack with a 5 % derate
-     - 0 violations; setup 198.24 ns, hold 0.111 ns
+     - 0 violations; setup 198.36 ns, hold 0.122 ns
      - fast Liberty corner (hold)
-     - routed block, CI run
+     - routed block, sg13g2_buf_1 clock tree, signoff sim on branch ctrl-routed
    * - Synthesized control netlist on transistors
      - 0 errors
      - 0 of 200 checks; clock to output 18.4 ns
