@@ -24,7 +24,8 @@ and fast Liberty corners with a 5 % derate, and no run had a routing violation.
 | sg13g2_buf_8  | 198.24 | 0.111 | 25.81 | 0.266 | 0.748 |
 | sg13g2_buf_16 | 198.24 | 0.111 | 25.09 | 0.309 | 0.792 |
 
-The sg13g2_buf_16 row is the netlist committed before the change. Its clock-to-output reads
+The sg13g2_buf_16 row is the netlist committed before the change, with the slack of the CI
+run on the commit that brought it and the two benches run on it as above. Its clock-to-output reads
 25.09 ns here against 26.16 ns in the bench that compared with stored vectors, because the
 d_cosim reference makes ngspice lower its truncation tolerance and the finer steps read the
 crossing about 1 ns earlier, as a fixed 0.5 ns step did before (note on the control
