@@ -183,6 +183,18 @@ WAKE_READS = [WAKE_ROW, 13, 44]
 WAKE_ROWS = 64
 
 
+def dout_check(address, word, check_time, counters):
+    wrong = "dout_level < half" if word else "dout_level > half"
+    return [
+        "let dout_level = -1",
+        f"meas tran dout_level find v(dout0) at={check_time}n",
+        f"if dout_level < -0.5 | {wrong}",
+    ] + [f"  let {name} = {name} + 1" for name in counters] + [
+        f"  echo \"Error: read of row {address} at {check_time} ns does not give {word}\"",
+        "end",
+    ]
+
+
 def wake():
     first = WAKE_FIRST_COMMAND_CYCLE
     program = [WAKE_BLOCKED_WRITE] + WAKE_STORES + [WAKE_SLEEP_EDGE_WRITE]
@@ -249,20 +261,12 @@ def wake():
     for index, address in enumerate(WAKE_READS):
         word = words[address]
         check_time = edge(search_ready_edge + 2 + index) - CHECK_BEFORE_EDGE_NS
-        wrong = "dout_level < half" if word else "dout_level > half"
         counters = ["wake_errors"]
         if address == WAKE_ROW:
             counters.append("ready_edge_errors")
         if address == WAKE_SLEEP_EDGE_WRITE[1] or index == len(WAKE_READS) - 1:
             counters.append("sleep_edge_errors")
-        lines += [
-            "let dout_level = -1",
-            f"meas tran dout_level find v(dout0) at={check_time}n",
-            f"if dout_level < -0.5 | {wrong}",
-        ] + [f"  let {name} = {name} + 1" for name in counters] + [
-            f"  echo \"Error: read of row {address} at {check_time} ns does not give {word}\"",
-            "end",
-        ]
+        lines += dout_check(address, word, check_time, counters)
     lines += ["", f"let reads_checked = {len(WAKE_READS)}", f"let cells_checked = {WAKE_ROWS}",
               "print wake_errors ready_edge_errors sleep_edge_errors reads_checked cells_checked"]
     write_text("benches/slice_wake_checks.inc", "wake sequence times and data checks", lines)
@@ -332,15 +336,7 @@ def reset_from_sleep():
     lines += ["", "* reads after the start-up, DOUT checked before the next edge"]
     for index, address, word in reads:
         check_time = edge(first + index + 2) - CHECK_BEFORE_EDGE_NS
-        wrong = "dout_level < half" if word else "dout_level > half"
-        lines += [
-            "let dout_level = -1",
-            f"meas tran dout_level find v(dout0) at={check_time}n",
-            f"if dout_level < -0.5 | {wrong}",
-            "  let reset_errors = reset_errors + 1",
-            f"  echo \"Error: read of row {address} at {check_time} ns does not give {word}\"",
-            "end",
-        ]
+        lines += dout_check(address, word, check_time, ["reset_errors"])
     lines += ["", f"let reads_checked = {len(reads)}", f"let cells_checked = {RESET_ROWS}",
               "print reads_checked cells_checked"]
     write_text("benches/slice_reset_checks.inc", "reset-from-sleep times and data checks", lines)
