@@ -67,19 +67,19 @@ set num_threads=1
 * It does not hold the .ic values, so a cell or flip-flop can start flipped.
 * An operating point that fails must stop the run instead.
 optran 1 1 1 0 10u 0
-tran 20n 3250n
+tran 20n 3000n
 
 * start-up
-meas tran trim_saturated find v(xmac.sat) at=1950n
+meas tran trim_saturated find v(xmac.sat) at=1700n
 
 * state at measurement start, the rising edge of the first write
-set tcheck = 1990n
-meas tran rail_vddm find v(xmac.vddm) at=1990n
-meas tran rail_vddp find v(xmac.vddp) at=1990n
+set tcheck = 1740n
+meas tran rail_vddm find v(xmac.vddm) at=1740n
+meas tran rail_vddp find v(xmac.vddp) at=1740n
 .include "../netlists/macro_state.inc"
 
 * read data
-meas tran vdd_level find v(vdd) at=1990n
+meas tran vdd_level find v(vdd) at=1740n
 let half_rail = vdd_level / 2
 set half_v = "$&half_rail"
 
@@ -88,13 +88,13 @@ set half_v = "$&half_rail"
 * read access, falling clock edge to the last DOUT bit
 * The idle cycles before the first write read row 0, so DOUT15 shows 0 and
 * every other bit 1 when the reads start. Row 62 reads as ones and row 63
-* (the far row, every bit a cell) as zeros, so the reads in cycles 11 and 12
+* (the far row, every bit a cell) as zeros, so the reads in cycles 10 and 11
 * move every bit, down and then up, and set the access time. Every bit may
 * move at most once a read. Each measure's vector is reset first, because a
 * failed measure keeps its old value.
 let tacc_worst = 0
 let extra_transitions = 0
-foreach cycle 10 11 12
+foreach cycle 9 10 11
   let fall_window = $cycle * 250e-9 + 100e-9
   let next_window = fall_window + 250e-9
   let clk_fall = -1
@@ -121,11 +121,11 @@ foreach cycle 10 11 12
         let extra_transitions = extra_transitions + 1
         echo "DOUT$bit moved more than once in cycle $cycle"
       end
-      if $cycle > 10 & last_cross - clk_fall > tacc_worst
+      if $cycle > 9 & last_cross - clk_fall > tacc_worst
         let tacc_worst = last_cross - clk_fall
       end
     else
-      if $cycle > 10
+      if $cycle > 9
         let extra_transitions = extra_transitions + 1
         echo "DOUT$bit did not move in cycle $cycle"
       end
@@ -137,7 +137,7 @@ print extra_transitions
 print tacc_ns
 
 * stages of the read of row 63, bit 15, from the falling edge
-let fall_window = 11 * 250e-9 + 100e-9
+let fall_window = 10 * 250e-9 + 100e-9
 let next_window = fall_window + 250e-9
 meas tran edge_s when v(clk)=$half_v fall=1 from=$&fall_window to=$&next_window
 meas tran rwl_s when v(xmac.rwl63)=$half_v rise=1 from=$&fall_window to=$&next_window

@@ -15,9 +15,9 @@ Rclk clk_src clk 2k
 * inputs, changing at the falling clock edge, rising edge k at 250 * (k + 1) ns
 Vrst_n  rst_n_src 0 pwl(0 0 375n 0 377n {vdd})
 Rrst_n  rst_n_src rst_n 2k
-Vsleep  sleep_src 0 pwl(0 0 2125n 0 2127n {vdd} 3125n {vdd} 3127n 0)
+Vsleep  sleep_src 0 pwl(0 0 1875n 0 1877n {vdd} 2875n {vdd} 2877n 0)
 Rsleep  sleep_src sleep 2k
-Vcmp    cmp_src 0 pwl(0 0 1125n 0 1127n {vdd} 1625n {vdd} 1627n 0 3875n 0 3877n {vdd} 4875n {vdd} 4877n 0)
+Vcmp    cmp_src 0 pwl(0 0 875n 0 877n {vdd} 1375n {vdd} 1377n 0 3625n 0 3627n {vdd} 4625n {vdd} 4627n 0)
 Rcmp    cmp_src cmp 2k
 
 * output loads, 10 fF a pin
@@ -44,16 +44,16 @@ optran 1 1 1 0 10u 0
 tran 2n 5250n 0 10n
 
 * expected outputs after rising edges 0 to 19, from the RTL in Icarus
-compose expect_trim0  values 0 0 0 0 1 1 1 1 1 1 0 0 0 0 0 0 1 1 1 1
-compose expect_trim1  values 0 0 0 1 1 1 1 1 1 1 0 0 0 0 0 1 1 1 1 1
-compose expect_trim2  values 1 1 1 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 1 1
-compose expect_cal    values 0 0 1 1 1 1 0 0 0 0 0 0 0 0 1 1 1 1 0 0
-compose expect_actb   values 1 0 0 0 0 0 0 0 0 1 1 1 1 0 0 0 0 0 0 0
-compose expect_retb   values 0 1 1 1 1 1 1 1 1 0 0 0 0 1 1 1 1 1 1 1
-compose expect_perb   values 0 0 0 0 0 0 0 0 0 0 1 1 0 0 0 0 0 0 0 0
-compose expect_ready  values 0 0 0 0 0 0 1 1 0 0 0 0 0 0 0 0 0 0 1 1
-compose expect_outen  values 0 0 0 0 0 0 0 1 1 0 0 0 0 0 0 0 0 0 0 1
-compose expect_sat    values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1
+compose expect_trim0  values 0 0 0 1 1 1 1 1 1 0 0 0 0 0 0 1 1 1 1 1
+compose expect_trim1  values 0 0 1 1 1 1 1 1 1 0 0 0 0 0 1 1 1 1 1 1
+compose expect_trim2  values 1 1 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 1 1 1
+compose expect_cal    values 0 1 1 1 1 0 0 0 0 0 0 0 0 1 1 1 1 0 0 0
+compose expect_actb   values 0 0 0 0 0 0 0 0 1 1 1 1 0 0 0 0 0 0 0 0
+compose expect_retb   values 1 1 1 1 1 1 1 1 0 0 0 0 1 1 1 1 1 1 1 1
+compose expect_perb   values 0 0 0 0 0 0 0 0 0 1 1 0 0 0 0 0 0 0 0 0
+compose expect_ready  values 0 0 0 0 0 1 1 0 0 0 0 0 0 0 0 0 0 1 1 1
+compose expect_outen  values 0 0 0 0 0 0 1 1 0 0 0 0 0 0 0 0 0 0 1 1
+compose expect_sat    values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1
 
 meas tran vdd_level find v(vdd) at=100n
 let half = vdd_level / 2

@@ -57,19 +57,19 @@ set num_threads=1
 * It does not hold the .ic values, so a cell or flip-flop can start flipped.
 * An operating point that fails must stop the run instead.
 optran 1 1 1 0 10u 0
-tran 20n 4500n
+tran 20n 4250n
 
-* state at measurement start, edge 10
-set tcheck = 2490n
-meas tran rail_vddm find v(vddm) at=2490n
-meas tran rail_vddp find v(vddp) at=2490n
+* state at measurement start, edge 9
+set tcheck = 2240n
+meas tran rail_vddm find v(vddm) at=2240n
+meas tran rail_vddp find v(vddp) at=2240n
 .include "../netlists/slice_state.inc"
 
-* energy over edges 10 to 18
+* energy over edges 9 to 17
 let supply_w = -(v(vdd) * i(vdd_src) + v(vret) * i(vret_src))
 let column_w = v(vddp) * i(vcol_p) + v(vddm) * i(vcol_m)
-meas tran supply_j integ supply_w from=2500n to=4500n
-meas tran column_j integ column_w from=2500n to=4500n
+meas tran supply_j integ supply_w from=2250n to=4250n
+meas tran column_j integ column_w from=2250n to=4250n
 let active_uw = (supply_j + 15 * column_j) / 2e-6 * 1e6
 let column_share_uw = 16 * column_j / 2e-6 * 1e6
 echo "active_uw is one simulated column scaled by sixteen, plus the simulated periphery"
@@ -77,7 +77,7 @@ print column_share_uw
 print active_uw
 
 * read data
-meas tran vdd_level find v(vdd) at=2490n
+meas tran vdd_level find v(vdd) at=2240n
 let half_rail = vdd_level / 2
 .include "slice_power_checks.inc"
 rusage all

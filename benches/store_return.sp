@@ -22,7 +22,7 @@ Rret     vret_src vret 10
 Vclk clk_src 0 pulse(0 {vdd} 0 2n 2n 123n 250n)
 Rclk clk_src clk 2k
 
-* reset released before edge 1, no sleep; READY after edge 6
+* reset released before edge 1, no sleep; READY after edge 5
 Vrst   rst_src   0 pwl(0 0 150n 0 152n {vdd})
 Rrst   rst_src   rst_n 2k
 Vsleep sleep_src 0 0
@@ -71,19 +71,19 @@ set num_threads=1
 * It does not hold the .ic values, so a cell or flip-flop can start flipped.
 * An operating point that fails must stop the run instead.
 optran 1 1 1 0 10u 0
-tran 20n 18000n
+tran 20n 17750n
 
 * start-up
-meas tran trim_saturated find v(xmac.sat) at=1950n
+meas tran trim_saturated find v(xmac.sat) at=1700n
 
 * state at measurement start, the rising edge of the first write
-set tcheck = 1990n
-meas tran rail_vddm find v(xmac.vddm) at=1990n
-meas tran rail_vddp find v(xmac.vddp) at=1990n
+set tcheck = 1740n
+meas tran rail_vddm find v(xmac.vddm) at=1740n
+meas tran rail_vddp find v(xmac.vddp) at=1740n
 .include "../netlists/macro_state.inc"
 
 * read data
-meas tran vdd_level find v(vdd) at=1990n
+meas tran vdd_level find v(vdd) at=1740n
 let half_rail = vdd_level / 2
 .include "macro_store_return_checks.inc"
 rusage all

@@ -22,7 +22,7 @@ Rclk clk_src clk 2k
 Vrst   rst_src   0 pwl(0 0 150n 0 152n {vdd})
 Rrst   rst_src   rst_n 2k
 
-* writes, sleep at edge 9, wake at edge 12, reads, sleep again at edge 21
+* writes, sleep at edge 8, wake at edge 11, reads, sleep again at edge 20
 .include "slice_wake_pins.inc"
 
 Xmac clk rst_n sleep wen a0 a1 a2 a3 a4 a5 din0 dout0 ready vdd vret 0
@@ -46,13 +46,11 @@ Cready ready 0 10f
 .include "../netlists/slice_save.inc"
 
 .control
-set num_threads=1
-
 * no transient operating point
 * It does not hold the .ic values, so a cell or flip-flop can start flipped.
 * An operating point that fails must stop the run instead.
 optran 1 1 1 0 10u 0
-tran 20n 5500n
+tran 20n 5250n
 
 * half supply, for the edges and levels below
 meas tran vdd_level find v(vdd) at=100n

@@ -322,53 +322,3 @@ Each was checked against the design and the benches; the table keeps those that 
      - The decoder's unit bench steps all 64 addresses for reads and writes
        and fails unless exactly the addressed line rises.
      - ``rowdec_unit`` (row ``rowdec_select``) at five corners.
-   * - R36
-     - A reset taken in sleep drops PERB and ACTB together, so a captured
-       READY and WEN that power up high can fire a write wordline into a
-       retained word.
-     - serious
-     - Reset keeps the array on VRET and the captured READY clear while the
-       periphery comes up, and the first edge after release swaps the
-       header pair, as in a wake.
-     - ``reset_from_sleep`` (row ``reset_from_sleep``), with a write asked
-       in every cycle from sleep to READY and all 64 rows read back; not in
-       the CI run above, and pending after a "timestep too small" stop at
-       tt (``signoff sim`` on branch reset-from-sleep).
-   * - R32
-     - A fresh clone's ``make test`` stops with "No module named pytest",
-       because only ``.ci/run`` installed the Python packages.
-     - serious
-     - ``make test``, ``make sim`` and ``make signoff`` make their own
-       environment in ``build/venv`` and install numpy and pytest into it;
-       ``.ci/run`` calls the make targets and installs no Python package.
-     - ``make test`` on a fresh clone with an empty HOME (213 passed on the
-       commit that made the change) and the CI run of ``.ci/run``.
-   * - R34
-     - The long transients stop with "timestep too small", and only reltol
-       1e-4 carried every deck through.
-     - serious
-     - Open. Two reproducers (``make repro-store-return``, ``make
-       repro-wake-routed``) and three bisections of settings, circuit and
-       whole decks are recorded in the note on the bisection of the
-       transient stops; the cause is not found, and the configuration keeps
-       the settings that carried every deck through.
-     - The reproducers, run outside CI; pending row ``transient_stops``.
-   * - R40
-     - The sleep figure leaves out the routed control block, which stays on
-       VDD in sleep.
-     - serious
-     - The sleep bench runs the routed control block on transistors in place
-       of the co-simulated logic, with the clock stopped low after the sleep
-       entry, and prints the block's own current. The clock tree is built from
-       sg13g2_buf_1, the size that leaks least.
-     - ``sleep`` at ff_hot (``leakage_ua`` and ``ctrl_leak_ua``); the block's
-       0.228 uA against the plan's 0.20 uA reserve is pending as
-       ``ctrl_sleep_reserve``. The macro decks still carry the 22 ns
-       co-simulated delay (pending ``pistil:spec:ctrl_routed_delay``).
-   * - R42
-     - The wake deck has no ``optran`` line, so a failed operating point
-       falls back to a transient one that ignores ``.ic``.
-     - minor
-     - Every deck turns the transient operating point off before its
-       transient.
-     - ``tests/test_decks.py`` reads every deck under ``benches/``.

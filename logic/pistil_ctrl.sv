@@ -35,17 +35,16 @@ module pistil_ctrl (
     state_t state;
 
     // Every output is a flop, so the header and trim pins never glitch.
-    // Reset turns the periphery on but keeps the array on VRET, so that the
-    // captured READY stays clear while VDDP comes up and a reset from sleep
-    // writes nothing. The first edge after release swaps the headers as the
-    // wake does. SLEEP held through the release goes to the sleep entry.
+    // Reset leaves the periphery on and the array on VDD, so that the trim
+    // search starts on the first edge after release; SLEEP held through the
+    // release goes straight into the sleep entry instead.
     always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N) begin
-            state <= PERIPHERY_ON;
+            state <= HEADERS_ON;
             TRIM  <= RESET_CODE;
             CAL   <= 1'b0;
-            ACTB  <= 1'b1;
-            RETB  <= 1'b0;
+            ACTB  <= 1'b0;
+            RETB  <= 1'b1;
             PERB  <= 1'b0;
             READY <= 1'b0;
             SAT   <= 1'b0;

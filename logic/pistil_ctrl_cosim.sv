@@ -5,7 +5,7 @@
 `timescale 1ns / 1ps
 
 // vlnggen orders ports as it finds them, so every pin travels in one of two
-// vectors. ACTB and TRIM[2] cross inverted so that an all-zero dout is the
+// vectors. RETB and TRIM[2] cross inverted so that an all-zero dout is the
 // reset state, because d_cosim holds every output at 0 until the model's first
 // change arrives one delay after time zero. ctrl.sp undoes the inversion.
 module pistil_ctrl_cosim (
@@ -31,6 +31,6 @@ module pistil_ctrl_cosim (
         .SAT   (sat)
     );
 
-    assign dout = {outen, sat, ready, perb, retb, ~actb, cal, ~trim[2], trim[1:0]};
+    assign dout = {outen, sat, ready, perb, ~retb, actb, cal, ~trim[2], trim[1:0]};
 
 endmodule

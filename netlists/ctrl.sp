@@ -16,12 +16,12 @@ Ain [CMP SLEEP RST_N CLK] [cmp_d sleep_d rst_n_d clk_d] ctrl_in
 * too small" at some corners (note on the control delay in the macro decks),
 * so the delay that ran at every corner stays.
 Alogic [cmp_d sleep_d rst_n_d clk_d]
-+      [outen_d sat_d ready_d perb_d retb_d act_on_d cal_d t2_n_d t1_d t0_d] ctrl_logic
++      [outen_d sat_d ready_d perb_d ret_on_d actb_d cal_d t2_n_d t1_d t0_d] ctrl_logic
 .model ctrl_logic d_cosim simulation="$ROOT/build/cosim/pistil_ctrl_cosim.so" delay=22n
 
 * output bridges, driving each pin's complement
-* act_on_d and t2_n_d already arrive inverted from the wrapper.
-Aout [~outen_d ~sat_d ~ready_d ~perb_d ~retb_d act_on_d ~cal_d t2_n_d ~t1_d ~t0_d]
+* ret_on_d and t2_n_d already arrive inverted from the wrapper.
+Aout [~outen_d ~sat_d ~ready_d ~perb_d ret_on_d ~actb_d ~cal_d t2_n_d ~t1_d ~t0_d]
 +    [outen_b sat_b ready_b perb_b retb_b actb_b cal_b t2_b t1_b t0_b] ctrl_out
 .model ctrl_out dac_bridge out_low=0 out_high={vdd} t_rise=5n t_fall=5n
 

@@ -67,15 +67,13 @@ def search_states(threshold):
     ]
 
 
-def start_states(threshold):
-    """Pins after each of the six edges from the release of reset, header swap first."""
-    powered = dict(perb=0, actb=0, retb=1)
-    return [dict(powered, cal=0, ready=0, trim=RESET_CODE)] + search_states(threshold)
-
-
 def wake_states(threshold):
     """Pins after each of the seven wake edges from sleep."""
-    return [dict(perb=0, actb=1, retb=0, cal=0, ready=0, trim=RESET_CODE)] + start_states(threshold)
+    powered = dict(perb=0, actb=0, retb=1)
+    return [
+        dict(perb=0, actb=1, retb=0, cal=0, ready=0, trim=RESET_CODE),
+        dict(powered, cal=0, ready=0, trim=RESET_CODE),
+    ] + search_states(threshold)
 
 
 # ------------------------------------------------------------------------------
@@ -170,7 +168,7 @@ def test_reset_state(case):
     *_, trace = case
     release = trace.first("rst_n", True)
     pins = trace.pins(1e-9)
-    assert (pins["perb"], pins["actb"], pins["retb"]) == (0, 1, 0)
+    assert (pins["perb"], pins["actb"], pins["retb"]) == (0, 0, 1)
     assert (pins["cal"], pins["ready"], pins["sat"], pins["trim"]) == (0, 0, 0, RESET_CODE)
     assert pins["outen"] == 0
     for name in ("t0", "t1", "t2", "cal", "actb", "retb", "perb", "ready", "outen", "sat"):
@@ -184,9 +182,9 @@ def test_ready_within_eight_cycles(case):
     edges = trace.crossings("clk", True)
     ready = trace.first("ready", True)
     cycles = sum(release < edge < ready for edge in edges)
-    assert cycles == 6
-    sixth = [edge for edge in edges if edge > release][5]
-    assert OUTPUT_DELAY < ready - sixth < OUTPUT_DELAY + 20e-9
+    assert cycles == 5
+    fifth = [edge for edge in edges if edge > release][4]
+    assert OUTPUT_DELAY < ready - fifth < OUTPUT_DELAY + 20e-9
 
 
 def check_steps(trace, start, states, what):
@@ -198,9 +196,9 @@ def check_steps(trace, start, states, what):
         assert seen == expected, f"after {what} edge {step}"
 
 
-def test_start_after_reset(case):
+def test_search_after_reset(case):
     threshold, *_, trace = case
-    check_steps(trace, trace.first("rst_n", True), start_states(threshold), "start-up")
+    check_steps(trace, trace.first("rst_n", True), search_states(threshold), "search")
 
 
 def test_wake_sequence(case):

@@ -38,8 +38,7 @@ PINS = INPUTS + OUTPUTS + ["VDD", "VSS"]
 SEQUENCE = [
     # reset
     (0, 0, 0),
-    # header swap, then search to code 3, no saturation
-    (1, 0, 0),
+    # search to code 3, no saturation
     (1, 0, 0),
     (1, 0, 0),
     (1, 0, 1),
@@ -59,6 +58,7 @@ SEQUENCE = [
     (1, 0, 1),
     (1, 0, 1),
     (1, 0, 1),
+    (1, 0, 0),
     (1, 0, 0),
 ]
 

@@ -355,8 +355,7 @@ def state_files(top, bits):
     """
     ic = [BANNER.format(name=f"{top}_ic.inc", what="cells start from the inverse checkerboard")]
     cells, latches = [], flip_flops(top, bits)
-    # Reset keeps the array on VRET, except in the column benches, which have no header.
-    rail = "vdd" if top == "column" else "vret"
+    rail = "vdd"  # reset leaves the array on VDD
     for row, column, path in cell_paths(top):
         one = (row + column) % 2 == 0  # the checkerboard holds 0 where row + column is even
         ic.append(f".ic v({path}.q)={{{rail} * {int(one)}}} v({path}.qb)={{{rail} * {int(not one)}}}")

@@ -162,10 +162,9 @@ def write_text(path, what, lines):
     (ROOT / path).write_text(BANNER.format(name=name, what=what) + "\n".join(lines) + "\n")
 
 
-# Reset is released before edge 1, the headers swap on edge 1, the trim search
-# runs on edges 2 to 5, READY rises after edge 6, and the first command is
-# driven after edge 7.
-FIRST_COMMAND_CYCLE = 7
+# Reset is released before edge 1, the trim search runs on edges 1 to 4, READY
+# rises after edge 5, and the first command is driven after edge 6.
+FIRST_COMMAND_CYCLE = 6
 
 
 # Wake: after the start-up search, rows are written with both values, the
@@ -174,25 +173,13 @@ FIRST_COMMAND_CYCLE = 7
 # From that first sleep edge until READY is captured high, every cycle asks
 # for a write of 1 into WAKE_ROW, which holds 0 and is read first after the
 # wake, so one write that goes through shows as a missing DOUT fall. The
-# write driven in cycle 5 is taken on the edge where READY rises after reset.
-WAKE_FIRST_COMMAND_CYCLE, WAKE_ROW = 5, 50
+# write driven in cycle 4 is taken on the edge where READY rises after reset.
+WAKE_FIRST_COMMAND_CYCLE, WAKE_ROW = 4, 50
 WAKE_BLOCKED_WRITE = ("write", 21, 1)
 WAKE_STORES = [("write", WAKE_ROW, 0), ("write", 13, 1)]
 WAKE_SLEEP_EDGE_WRITE = ("write", 44, 0)
 WAKE_READS = [WAKE_ROW, 13, 44]
 WAKE_ROWS = 64
-
-
-def dout_check(address, word, check_time, counters):
-    wrong = "dout_level < half" if word else "dout_level > half"
-    return [
-        "let dout_level = -1",
-        f"meas tran dout_level find v(dout0) at={check_time}n",
-        f"if dout_level < -0.5 | {wrong}",
-    ] + [f"  let {name} = {name} + 1" for name in counters] + [
-        f"  echo \"Error: read of row {address} at {check_time} ns does not give {word}\"",
-        "end",
-    ]
 
 
 def wake():
@@ -261,91 +248,29 @@ def wake():
     for index, address in enumerate(WAKE_READS):
         word = words[address]
         check_time = edge(search_ready_edge + 2 + index) - CHECK_BEFORE_EDGE_NS
+        wrong = "dout_level < half" if word else "dout_level > half"
         counters = ["wake_errors"]
         if address == WAKE_ROW:
             counters.append("ready_edge_errors")
         if address == WAKE_SLEEP_EDGE_WRITE[1] or index == len(WAKE_READS) - 1:
             counters.append("sleep_edge_errors")
-        lines += dout_check(address, word, check_time, counters)
+        lines += [
+            "let dout_level = -1",
+            f"meas tran dout_level find v(dout0) at={check_time}n",
+            f"if dout_level < -0.5 | {wrong}",
+        ] + [f"  let {name} = {name} + 1" for name in counters] + [
+            f"  echo \"Error: read of row {address} at {check_time} ns does not give {word}\"",
+            "end",
+        ]
     lines += ["", f"let reads_checked = {len(WAKE_READS)}", f"let cells_checked = {WAKE_ROWS}",
               "print wake_errors ready_edge_errors sleep_edge_errors reads_checked cells_checked"]
     write_text("benches/slice_wake_checks.inc", "wake sequence times and data checks", lines)
     return len(program)
 
 
-# Reset from sleep: after the start-up, SLEEP is taken on edge 7 and the macro
-# is asleep after edge 9. RST_N falls after edge 10 and rises after edge 12,
-# so the headers swap on edge 13 and READY rises after edge 18. From edge 8
-# until READY is captured high, every cycle asks for a write of the
-# complement into another row, so one write that goes through shows in the
-# cells and in a read. All 64 rows are then read back.
-RESET_SLEEP_EDGE, RESET_ASSERT_EDGE, RESET_RELEASE_EDGE = 7, 10, 12
-RESET_BLOCKED_ROWS = [50, 13, 44, 21, 63, 0, 32, 7, 58, 26, 39]
-RESET_ROWS = 64
-
-
-def reset_from_sleep():
-    first = RESET_SLEEP_EDGE
-    ready_edge = RESET_RELEASE_EDGE + 6
-    words = {address: inverse_checkerboard(address) & 1 for address in range(RESET_ROWS)}
-    program = [("write", address, words[address] ^ 1) for address in RESET_BLOCKED_ROWS]
-    if first + len(program) != ready_edge:
-        raise ValueError("the blocked writes must run up to the edge where READY is captured high")
-    program += [("read", address) for address in range(RESET_ROWS)]
-    edge = lambda index: index * PERIOD_NS
-    stop = edge(first + len(program) + 1)
-    cell_time = edge(ready_edge + 1) - CHECK_BEFORE_EDGE_NS
-
-    sleep_levels = [1] * (RESET_ASSERT_EDGE - first + 1) + [0]
-    assert_ns = edge(RESET_ASSERT_EDGE) + SETUP_AFTER_EDGE_NS
-    release_ns = edge(RESET_RELEASE_EDGE) + SETUP_AFTER_EDGE_NS
-    reset = (f"VRST rst_src 0 pwl(0n 0 150n 0 152n {{vdd}} {assert_ns}n {{vdd}} {assert_ns + EDGE_NS}n 0 "
-             f"{release_ns}n 0 {release_ns + EDGE_NS}n {{vdd}})")
-    write_text("benches/slice_reset_pins.inc", "reset-from-sleep pin waveforms",
-               sources(program, first, 1)
-               + pwl("SLEEP", "sleep", sleep_levels, first - 1, 0)
-               + [reset, "RRST rst_src rst_n 2k",
-                  f"* program of {len(program)} cycles from cycle {first}, last check at {stop - CHECK_BEFORE_EDGE_NS} ns"])
-
-    lines = [
-        "* edges of the sequence",
-        f"set tcheck        = {edge(first) - 10}e-9",
-        f"set reset_assert  = {assert_ns}e-9",
-        f"set swap_edge     = {edge(RESET_RELEASE_EDGE + 1)}e-9",
-        f"set cell_check    = {cell_time}e-9",
-        "",
-        "let reset_errors = 0",
-        "",
-        "* every cell after the start-up, before the first read",
-        f"meas tran rail_reset find v(vddm) at={cell_time}n",
-    ]
-    for address in range(RESET_ROWS):
-        sign = "cell_q - cell_qb" if words[address] else "cell_qb - cell_q"
-        lines += [
-            "let cell_q = 0",
-            "let cell_qb = 0",
-            f"meas tran cell_q find v(xmac.xcol.xr{address}.q) at={cell_time}n",
-            f"meas tran cell_qb find v(xmac.xcol.xr{address}.qb) at={cell_time}n",
-            f"if {sign} < 0.8 * rail_reset",
-            "  let reset_errors = reset_errors + 1",
-            f"  echo \"Error: row {address} does not hold {words[address]} after the reset\"",
-            "end",
-        ]
-    # No blocked write may act, so every read expects the word set by .ic.
-    reads = [(index, step[1], words[step[1]]) for index, step in enumerate(program) if step[0] == "read"]
-    lines += ["", "* reads after the start-up, DOUT checked before the next edge"]
-    for index, address, word in reads:
-        check_time = edge(first + index + 2) - CHECK_BEFORE_EDGE_NS
-        lines += dout_check(address, word, check_time, ["reset_errors"])
-    lines += ["", f"let reads_checked = {len(reads)}", f"let cells_checked = {RESET_ROWS}",
-              "print reads_checked cells_checked"]
-    write_text("benches/slice_reset_checks.inc", "reset-from-sleep times and data checks", lines)
-    return len(program)
-
-
 # Sleep: after the start-up search, row 50 (which holds 1) is read so that
-# DOUT is high, and SLEEP rises after edge 9.
-SLEEP_FIRST_COMMAND_CYCLE = FIRST_COMMAND_CYCLE
+# DOUT is high, and SLEEP rises after edge 8.
+SLEEP_FIRST_COMMAND_CYCLE = 6
 
 
 def sleep():
@@ -356,8 +281,8 @@ def sleep():
 
 
 # Power: alternating writes and reads on rows 48 to 51 after the start-up
-# search. The measured window is the 8 cycles from edge 10 to edge 18.
-POWER_FIRST_COMMAND_CYCLE = FIRST_COMMAND_CYCLE
+# search. The measured window is the 8 cycles from edge 9 to edge 17.
+POWER_FIRST_COMMAND_CYCLE = 6
 
 
 def power():
@@ -376,7 +301,7 @@ def power():
 
 # Access: rows 62 and 63 of every column are written with ones and zeros,
 # then read in turn, so every DOUT rises and falls once.
-ACCESS_FIRST_COMMAND_CYCLE = FIRST_COMMAND_CYCLE
+ACCESS_FIRST_COMMAND_CYCLE = 6
 
 
 def access():
@@ -396,7 +321,6 @@ def main():
     print(f"store_return: commands from cycle {first}, {length} cycles")
     print(f"wake: commands from cycle {WAKE_FIRST_COMMAND_CYCLE}, {wake()} cycles")
     sleep()
-    print(f"reset_from_sleep: commands from cycle {RESET_SLEEP_EDGE}, {reset_from_sleep()} cycles")
     print(f"power: commands from cycle {POWER_FIRST_COMMAND_CYCLE}, {power()} cycles")
     print(f"access: commands from cycle {ACCESS_FIRST_COMMAND_CYCLE}, {access()} cycles")
     return 0

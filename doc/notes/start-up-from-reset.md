@@ -25,6 +25,3 @@ bench still switches the periphery rail on, from the level it has decayed to.
 All benches run with `method=gear reltol=1e-4` and ngspice's own XSPICE time-step
 tolerance. `reltol=1e-3` and `.option xtrtol=7` each stopped the power bench at tt with
 "timestep too small" (at 3.6 us and 4.1 us).
-
-Reset has since been changed to keep the array on VRET until the first edge (note on the reset
-from sleep), and the periphery rail is still on from the start.
