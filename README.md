@@ -310,6 +310,12 @@ in the pending list. The whole CI run (61 minutes) misses the specification's 30
 since the five store-and-return runs alone take 42 to 52 minutes each. The store-and-return
 run needs reltol 1e-4, because at 5e-4 it stopped with "timestep too small" at three corners
 (design note on tolerance and solver); at 5e-4 the tt run took 1,852 s.
+The cause of those stops is not found. Two short reproducers (`make repro-store-return`,
+`make repro-wake-routed`, neither part of CI) and three bisections of the settings, the
+circuit and the whole decks are recorded in the note on the bisection of the transient stops:
+SPARSE stops where KLU does, the trapezoidal rule and the first-order method each carry a
+reproducer through but stop or overrun on whole decks, and decoupling of 1 pF or 1 nF on VDD
+removes one stop while 10 pF keeps it.
 
 ## 7 Repository
 
