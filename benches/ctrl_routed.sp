@@ -1,14 +1,142 @@
-* bench: routed control logic as sg13g2_stdcell transistors
+* bench: routed control block against the co-simulated RTL
 * ==============================================================================
-* ctrl_routed.sp -- routed control through reset, search, sleep and wake
+* ctrl_routed.sp -- routed control against d_cosim, cycle by cycle
 * ==============================================================================
 
 * The flow's final netlist without wire RC: its clock tree and hold buffers.
 .include "../netlists/ctrl_routed.sp"
+.include "../netlists/ctrl.sp"
 
+* supply
+Vdd vdd 0 {vdd}
+
+* clock, 4 MHz, through the pad driver's resistance
+Vclk clk_src 0 pulse(0 {vdd} 249n 2n 2n 123n 250n)
+Rclk clk_src clk 2k
+
+* Sources below are printed by tools/gen_ctrl_gates.py --expect, and the test
+* of the generator compares them with this file.
+* inputs, changing at the falling clock edge, rising edge k at 250 * (k + 1) ns
+Vrst_n  rst_n_src 0 pwl(0 0 375n 0 377n {vdd})
+Rrst_n  rst_n_src rst_n 2k
+Vsleep  sleep_src 0 pwl(0 0 1875n 0 1877n {vdd} 2875n {vdd} 2877n 0)
+Rsleep  sleep_src sleep 2k
+Vcmp    cmp_src 0 pwl(0 0 875n 0 877n {vdd} 1375n {vdd} 1377n 0 3625n 0 3627n {vdd} 4625n {vdd} 4627n 0)
+Rcmp    cmp_src cmp 2k
+
+* routed block and its reference, on the same pins
 Xctrl clk rst_n sleep cmp trim0 trim1 trim2 cal actb retb perb ready outen sat vdd 0 ctrl_routed
+Xref  clk rst_n sleep cmp ref_trim0 ref_trim1 ref_trim2 ref_cal ref_actb ref_retb ref_perb
++     ref_ready ref_outen ref_sat vdd 0 ctrl
 
-* supply, clock, inputs, loads and checks
-.include "ctrl_gates_checks.inc"
+* output loads, 10 fF a pin
+Ctrim0     trim0     0 10f
+Ctrim1     trim1     0 10f
+Ctrim2     trim2     0 10f
+Ccal       cal       0 10f
+Cactb      actb      0 10f
+Cretb      retb      0 10f
+Cperb      perb      0 10f
+Cready     ready     0 10f
+Couten     outen     0 10f
+Csat       sat       0 10f
+Cref_trim0 ref_trim0 0 10f
+Cref_trim1 ref_trim1 0 10f
+Cref_trim2 ref_trim2 0 10f
+Cref_cal   ref_cal   0 10f
+Cref_actb  ref_actb  0 10f
+Cref_retb  ref_retb  0 10f
+Cref_perb  ref_perb  0 10f
+Cref_ready ref_ready 0 10f
+Cref_outen ref_outen 0 10f
+Cref_sat   ref_sat   0 10f
+
+.save v(clk) v(vdd) v(trim0) v(trim1) v(trim2) v(cal) v(actb) v(retb) v(perb) v(ready) v(outen) v(sat)
+.save v(ref_trim0) v(ref_trim1) v(ref_trim2) v(ref_cal) v(ref_actb) v(ref_retb) v(ref_perb)
+.save v(ref_ready) v(ref_outen) v(ref_sat)
+
+.control
+set num_threads=1
+optran 1 1 1 0 10u 0
+tran 2n 5250n 0 10n
+
+meas tran vdd_level find v(vdd) at=100n
+let half = vdd_level / 2
+let edges = 20
+
+* both blocks, every output 10 ns before the next rising edge
+* A level that cannot be read stays at -1 V and counts as an error, as does a
+* reference output that never moves, since it would compare nothing. A low
+* output can read a microvolt below ground, so the test is against -0.5 V.
+let checks = 0
+let errors = 0
+let still = 0
+foreach out trim0 trim1 trim2 cal actb retb perb ready outen sat
+  let seen = vector(edges)
+  let moves = 0
+  let k = 0
+  while k lt edges
+    let tsample = 250n * (k + 1) + 240n
+    let level = -1
+    meas tran level find v(ref_{$out}) at=$&tsample
+    let reference = level
+    let level = -1
+    meas tran level find v({$out}) at=$&tsample
+    let routed = level
+    let seen[k] = reference gt half
+    let checks = checks + 1
+    if reference lt -0.5 | routed lt -0.5
+      let errors = errors + 1
+    else
+      if (reference gt half) ne (routed gt half)
+        let errors = errors + 1
+      end
+    end
+    if k gt 0
+      if seen[k] ne seen[k - 1]
+        let moves = moves + 1
+      end
+    end
+    let k = k + 1
+  end
+  let seen_{$out} = seen
+  if moves eq 0
+    echo "Error: reference output $out never moves"
+    let still = still + 1
+  end
+end
+let errors = errors + still
+print checks
+print still
+print errors
+
+* slowest rising clock edge to each output's change, both at half the supply
+* Only edges where the reference moved count. A delay that cannot be measured
+* keeps its 1 s start value and fails the row.
+let clk_to_out_ns = 0
+foreach out trim0 trim1 trim2 cal actb retb perb ready outen sat
+  let seen = seen_{$out}
+  let slowest = 0
+  let k = 1
+  while k lt edges
+    if seen[k] ne seen[k - 1]
+      let tstart = 250n * (k + 1) - 5n
+      let delay = 1
+      meas tran delay trig v(clk) val=$&half rise=1 td=$&tstart targ v({$out}) val=$&half cross=1 td=$&tstart
+      if delay * 1e9 gt slowest
+        let slowest = delay * 1e9
+      end
+    end
+    let k = k + 1
+  end
+  let clk_to_out_{$out}_ns = slowest
+  print clk_to_out_{$out}_ns
+  if slowest gt clk_to_out_ns
+    let clk_to_out_ns = slowest
+  end
+end
+print clk_to_out_ns
+rusage all
+.endc
 
 .end

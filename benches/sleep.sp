@@ -6,7 +6,8 @@
 .include "../netlists/slice.sp"
 .include "../netlists/column.sp"
 .include "../netlists/rowload.sp"
-.include "../netlists/ctrl.sp"
+.include "../netlists/ctrl_routed.sp"
+.include "../netlists/ctrl_cells.sp"
 
 * supplies through their source resistance
 Vdd_src  vdd_src  0 {vdd}
@@ -14,7 +15,7 @@ Rdd      vdd_src  vdd 1
 Vret_src vret_src 0 {vret}
 Rret     vret_src vret 10
 
-* clock, 4 MHz, stopped low after edge 12
+* clock, 4 MHz, stopped low after edge 12, a cycle after the sleep entry
 Vclk clk_src 0 pulse(0 {vdd} 0 2n 2n 123n 250n 13)
 Rclk clk_src clk 2k
 
@@ -43,7 +44,7 @@ Cready ready 0 10f
 
 
 .save v(clk) v(ready) v(dout0) v(vddm) v(vddp) v(vdd) v(vret)
-.save i(vdd_src) i(vret_src) i(vcol_p) i(vcol_m)
+.save i(vdd_src) i(vret_src) i(vcol_p) i(vcol_m) i(v.xmac.xctrl.vsupply)
 .include "../netlists/slice_save.inc"
 
 .csparam retention = {vret}
@@ -85,14 +86,17 @@ meas tran vdd_early     avg i(vdd_src)  from=40000n to=45000n
 meas tran vret_early    avg i(vret_src) from=40000n to=45000n
 meas tran column_vddp_early avg i(vcol_p) from=40000n to=45000n
 meas tran column_vddm_early avg i(vcol_m) from=40000n to=45000n
+meas tran ctrl_a        avg i(v.xmac.xctrl.vsupply) from=45000n to=50000n
 
 let vdd_ua         = -vdd_a * 1e6
 let vret_ua        = -vret_a * 1e6
 let column_vddp_ua = column_vddp_a * 1e6
 let column_vddm_ua = column_vddm_a * 1e6
 let cell_leak_pa   = column_vddm_a * 1e12 / 64
+let ctrl_leak_ua   = ctrl_a * 1e6
 print vddm_sleep vddp_sleep
 print vdd_ua vret_ua column_vddp_ua column_vddm_ua cell_leak_pa
+print ctrl_leak_ua
 
 * scaling to sixteen columns
 * Current that the column returns into VDDP in sleep is not credited, because
@@ -114,7 +118,17 @@ if 1000 * abs(vddm_sleep - vddm_early) > rail_drift_mv
   let rail_drift_mv = 1000 * abs(vddm_sleep - vddm_early)
 end
 print leakage_early_ua leakage_drift_pct rail_drift_mv
-echo "leakage_ua is vdd_ua plus vret_ua, which hold the simulated column, decoder, drivers, replica and header, plus 15 times the column (column_vddm_ua, and column_vddp_ua where positive)"
+echo "leakage_ua is vdd_ua plus vret_ua, which hold the simulated column, decoder, drivers, replica, header and the routed control block (ctrl_leak_ua), plus 15 times the column (column_vddm_ua, and column_vddp_ua where positive)"
+
+* clock stopped in sleep
+* The figure holds only with the clock stopped, because a running clock tree
+* would spend more than the whole budget.
+meas tran clk_sleep_max max v(clk) from=3500n to=50000n
+let clk_sleep_mv = 1000 * clk_sleep_max
+print clk_sleep_mv
+if clk_sleep_mv gt 50
+  echo "Error: the clock runs in sleep, no leakage_ua"
+end
 
 * The figure is given only once both rails and the average have settled, and
 * only with the array on the retention rail, where the specification sets it.
@@ -123,7 +137,7 @@ print vddm_offset_mv
 if abs(vddm_offset_mv) > 20
   echo "Error: VDDM is not on the retention rail in sleep, no leakage_ua"
 end
-if rail_drift_mv < 0.5 & abs(leakage_drift_pct) < 1 & abs(vddm_offset_mv) <= 20
+if rail_drift_mv < 0.5 & abs(leakage_drift_pct) < 1 & abs(vddm_offset_mv) <= 20 & clk_sleep_mv le 50
   let leakage_ua = leakage_now_ua
   print leakage_ua
 else

@@ -64,7 +64,7 @@ macro's own flip-flops.
    * - CLK
      - in
      - 4 MHz clock. The high half precharges and decodes, the low half evaluates a read or
-       drives a write.
+       drives a write. It must be stopped, low, in sleep (section 7).
    * - RST_N
      - in
      - Asynchronous reset, active low. The periphery is switched on, the array goes to VDD,
@@ -126,7 +126,8 @@ inputs through 2 kOhm.
      - 120 ns at most (specification); 115.4 ns on the schematic (CI run)
      - ss_cold, 0.55 V, 0 C
    * - Control outputs after the rising edge
-     - 26.2 ns for the routed block (no wire RC); the macro runs carry 22 ns
+     - 32.7 ns for the routed block (no wire RC, ``ctrl_routed``, signoff sim on branch
+       ctrl-routed); the macro runs carry 22 ns
      - ss_cold, routed control block
    * - Start-up and wake
      - READY after the fifth edge from reset, or the seventh from the edge that samples
@@ -188,11 +189,11 @@ the least of 30 fixed-seed samples at each corner.
      - 115.4 ns
      - ss_cold
      - schematic, CI run
-   * - Sleep leakage at 0.35 V
+   * - Sleep leakage at 0.35 V, control block included
      - at most 1 uA
-     - 0.494 uA
+     - 0.710 uA
      - ff_hot
-     - schematic, CI run
+     - schematic and routed control block, signoff sim on branch ctrl-routed
    * - Active power, 4 MHz
      - at most 8 uW
      - 2.048 uW
@@ -215,9 +216,9 @@ the least of 30 fixed-seed samples at each corner.
      - logic and model, CI run
    * - Control block through the kit's flow
      - no routing violation, no negative slack with a 5 % derate
-     - 0 violations; setup 198.24 ns, hold 0.111 ns
+     - 0 violations; setup 198.36 ns, hold 0.122 ns
      - fast Liberty corner (hold)
-     - routed block, CI run
+     - routed block, sg13g2_buf_1 clock tree, signoff sim on branch ctrl-routed
    * - Synthesized control netlist on transistors
      - 0 errors
      - 0 of 200 checks; clock to output 18.4 ns
@@ -326,18 +327,46 @@ the first open item of section 9.
 7 Sleep and wake
 ================
 
-SLEEP sampled high at edge S drops READY up to about 39 ns after S, puts the array on VRET after
-S + 1 and switches the periphery off after S + 2. In sleep the wordlines are clamped low from
-the VDD domain, the write bitlines float, and the column footers cut every read stack from
-ground. VDD must stay powered, because the header gates, the clamps and every n-well hang on
-it. SLEEP sampled low switches the periphery on, swaps the header pair through a gate-level
-interlock and runs the trim search. READY rises after the seventh edge from the one that samples
-SLEEP low.
+SLEEP sampled high at edge S drops READY up to 30.3 ns after S (routed control block at
+ss_cold, ``ctrl_routed``), puts the array on VRET after S + 1 and switches the periphery off
+after S + 2. In sleep the wordlines are clamped low from the VDD domain, the write bitlines
+float, and the column footers cut every read stack from ground. VDD must stay powered, because the header gates, the clamps and every n-well hang on
+it.
 
-The sleep figure is the current of the VDD and VRET supplies in a run with one real column,
-plus fifteen times that column's current from VDDM and its current from VDDP where that is
-positive. At ff_hot (CI run, schematic) the parts were 48.8 nA from VDD, 25.0 nA from VRET and
-28.0 nA from the column's VDDM, 0.494 uA in all.
+The clock must be stopped, low, at a falling edge after edge S + 2 and kept low until the
+wake, because the logic does not gate it. A running clock would switch the control block's
+clock tree and flip-flops on VDD every cycle, which costs more than the whole sleep budget.
+The sleep bench stops it after edge S + 3. The wake starts at the first rising edge of the
+restarted clock that samples SLEEP low. SLEEP sampled low switches the periphery on, swaps the
+header pair through a gate-level interlock and runs the trim search. READY rises after the
+seventh edge from the one that samples SLEEP low.
+
+The sleep figure is the current of the VDD and VRET supplies in a run with one real column and
+the routed control block on transistors, plus fifteen times that column's current from VDDM and
+its current from VDDP where that is positive. The clock is stopped low. The VDD and VRET
+supplies hold the simulated column, decoder, drivers, clamps, replica, header and control
+block. The parts at ff_hot are given below (``sleep`` bench, schematic with the routed control
+block, signoff sim on branch ctrl-routed).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Part
+     - Current
+   * - Control block, routed standard cells on VDD (``ctrl_leak_ua``)
+     - 0.228 uA
+   * - Rest of the VDD supply
+     - 0.037 uA
+   * - VRET supply
+     - 0.025 uA
+   * - Fifteen more columns from VDDM
+     - 0.420 uA
+   * - Sleep leakage
+     - 0.710 uA
+
+Note that the control block alone takes more than the 0.20 uA that the budget keeps in reserve
+for it.
 
 8 Area
 ======
@@ -387,8 +416,10 @@ made.
   its run at ss_cold stops with "timestep too small" (CI run).
 - Reset during sleep drops the periphery and header controls together, so the captured READY
   is not held clear while VDDP rises (found by reading the logic).
-- The routed control block's clock-to-output is 26.2 ns at ss_cold (no wire RC), and the
-  macro runs carry 22 ns, since with 27 and 39 ns the wake and access decks stopped with
-  "timestep too small" at some corners.
+- The routed control block's clock-to-output is 32.7 ns at ss_cold (no wire RC, clock tree
+  of sg13g2_buf_1 chosen for sleep leakage), and the macro runs carry 22 ns, since with 27 and
+  39 ns the wake and access decks stopped with "timestep too small" at some corners.
+- The routed control block leaks 0.228 uA at ff_hot in sleep, more than the 0.20 uA reserve
+  of the sleep budget.
 - The whole-circuit benches take about three times the plan's CPU time, and CI takes well over
   the specification's 30-minute aim.

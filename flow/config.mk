@@ -30,12 +30,13 @@ export FASTROUTE_TCL = $(PROJECT_ROOT)/flow/fastroute.tcl
 
 # clock tree
 # Liberty's fanout limit of 8 binds the clock tree too, so the 14 flip-flops
-# take a root and two sink buffers. At 0.55 V and ss the two stages of
-# sg13g2_buf_4 cost about 14 ns of clock-to-output; sg13g2_buf_16 halves that
-# (note on the control clock-to-output).
+# take a root and two sink buffers. The block stays powered in sleep, and
+# sg13g2_buf_1 leaks about 80 nA less at ff_hot than sg13g2_buf_16 for 6.5 ns
+# more clock-to-output at ss_cold, far inside the macro's half cycle (note on
+# the control clock tree).
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
-export CTS_BUF_LIST     = sg13g2_buf_16
+export CTS_BUF_LIST     = sg13g2_buf_1
 
 # ports
 # The macro drives the inputs and loads the outputs with 10 fF inside its own

@@ -110,6 +110,15 @@ def test_bench_holds_the_rtl_expectations():
         line for line in wanted if line.startswith(generated))
 
 
+def test_routed_bench_holds_the_sequence():
+    block = gen.bench_block(gen.SEQUENCE, gen.expected_outputs(gen.SEQUENCE))
+    deck = (ROOT / "benches" / "ctrl_routed.sp").read_text().splitlines()
+    sources = ("Vrst_n", "Rrst_n", "Vsleep", "Rsleep", "Vcmp", "Rcmp")
+    wanted = [line for line in block.splitlines() if line.startswith(sources)]
+    assert len(wanted) == 6
+    assert sorted(line for line in deck if line.startswith(sources)) == sorted(wanted)
+
+
 def test_rtl_rows_known():
     rows = gen.expected_outputs(gen.SEQUENCE)
     trim = [row[0] + 2 * row[1] + 4 * row[2] for row in rows]

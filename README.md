@@ -108,11 +108,14 @@ corners in the pending list are from `signoff sim` runs of the corner work. Ever
 above was taken after the array n-well was tied to VDD (design note on the floating n-well).
 
 The sleep figure is the VDD and VRET supply currents, which hold the simulated column,
-decoder, drivers, replica and header, plus fifteen times the column's current from VDDM and
+decoder, drivers, replica, header and, since the sleep bench runs the macro on the routed
+control block with the clock stopped, that block too, plus fifteen times the column's current from VDDM and
 its current from VDDP where that is positive. It is taken over the last 5 us of a 50 us run,
 once VDDP has settled (14.7 mV at ff_hot). At ff_hot the parts were 48.8 nA from VDD, 25.0 nA
 from VRET and 28.0 nA from the column's VDDM (438 pA a cell), with 7.4 nA returned by the
-column into VDDP.
+column into VDDP. Those parts are from the CI run with the co-simulated logic. With the routed
+block the bench gives 0.710 uA at ff_hot, of which the block draws 0.228 uA (`ctrl_leak_ua`,
+signoff sim on branch ctrl-routed; note on the sleep figure and the control block).
 
 ### 2.1 Write under mismatch and planted faults
 
@@ -193,11 +196,13 @@ the other columns; at ss_cold it reads 106.0 ns against 115.4 ns for the last of
 the whole-macro access bench. The flow's Liberty corners are the kit's slow (1.08 V, 125 C) and
 fast (1.32 V, -40 C) views, far above the macro's supply, which is why the synthesized netlist
 also runs on transistors at the macro's five corners. The flow leaves the ports unbuffered
-and builds its two-stage clock tree from sg13g2_buf_16, and the routed netlist
-(`netlists/ctrl_routed.sp`, written by `make ctrl-routed` from the flow's final netlist; no
-test regenerates it, since that needs the flow) runs in the `ctrl_routed` bench at every
-corner. Its clock-to-output at ss_cold is 26.2 ns, down from 38.7 ns with port buffers and
-sg13g2_buf_4 clock stages. The co-simulated logic in the macro benches carries 22 ns, which
+and builds its two-stage clock tree from sg13g2_buf_1, the size that leaks least in sleep
+(note on the control clock tree). `make all` runs the flow whenever the logic or the flow's
+set-up is newer than its final netlist and writes the routed netlist
+(`netlists/ctrl_routed.sp`) from it on every build. The `ctrl_routed` bench runs that netlist
+on transistors beside the RTL co-simulated through d_cosim, on the same pins, at every corner,
+and compares every output each cycle. Its clock-to-output at ss_cold is 32.7 ns (signoff sim
+on branch ctrl-routed), against 25.1 ns with sg13g2_buf_16 in the same bench. The co-simulated logic in the macro benches carries 22 ns, which
 bounds the synthesized netlist but not the routed one: with 19, 27 and 39 ns the wake and
 access decks stopped with "timestep too small" at some corners (notes on the control
 clock-to-output and on the control delay in the macro decks).
@@ -236,7 +241,7 @@ that starts the read's evaluate half to the last DOUT bit at half supply.
 | Setup, inputs before the rising edge | 40 ns | ss_cold; the input flip-flops delay D to match the clock insertion |
 | Hold, inputs after the rising edge | 5 ns at most; 0.5 ns or less measured | every corner |
 | Read access from the falling edge | 120 ns at most (specification) | ss_cold, 0.55 V, 0 C |
-| Sleep entry | READY low up to 39 ns after edge S (routed control block at ss_cold, one run by hand; the macro runs carry 22 ns), array on VRET after S + 1, periphery off after S + 2 | edge S samples SLEEP high |
+| Sleep entry | READY low up to 30.3 ns after edge S (routed control block at ss_cold, ctrl_routed bench; the macro runs carry 22 ns), array on VRET after S + 1, periphery off after S + 2; the clock must then stop low | edge S samples SLEEP high |
 | Wake | READY high after the sixth edge from the one that samples SLEEP low | |
 
 ## 4 Use
@@ -250,6 +255,7 @@ The make targets are listed below. The first two set up and exercise a fresh mac
 | `make signoff` | Runs `signoff run` on every configuration in `signoff/`, as CI does, and fails if any of them fails |
 | `make layout` | Draws the 16 x 16 tile with Magic into `build/layout/tile16.gds` (part of `make all`) |
 | `make flow` | Takes the control logic through the kit's stock OpenROAD flow and prints routing violations and slack |
+| `make ctrl-routed` | Runs the flow if the logic or its set-up changed and writes `netlists/ctrl_routed.sp` from its final netlist (part of `make all`) |
 | `make clean`, `make distclean` | Remove what was built, keeping or also removing the Python environment |
 
 The first `make sim`, `make test` or `make signoff` makes a Python environment in
@@ -291,13 +297,13 @@ timepoints. The plan's budget is beside it.
 | write_mismatch | two mismatch cells written through the write driver, 4 cycles | 60 | 1.5 to 3.0 s | | |
 | retain | one cell, two DC sweeps | 150 | about 1 s | | 5 s |
 | access | macro, start-up and 7 cycles | 1 | 359 s | 2,156 and 854 | 5 min |
-| sleep | slice, 50 us | 1 | 173 s | 2,844 and 897 | 5 min |
+| sleep | slice with the routed control block, 50 us | 1 | 325 s (signoff sim on branch ctrl-routed) | 1,608 and 322 | 5 min |
 | power | slice, 17 cycles at 0.6 V and at 0.5 V, reltol 1e-4 | 2 | 377 s and 378 s | 5,226 and 2,120 at 0.6 V | 5 min |
 | bitline_128 | four cells on a 128-cell column | 5 | 2.8 to 3.7 s | | 2 min |
 | rowdec_unit | decoder, 130 cycles over all addresses | 5 | 198 to 211 s | 10,308 and 2,177 at tt | |
 | inlatch_unit | flip-flops on the macro's clock path | 5 | 39 to 57 s | 2,635 and 133 at tt | |
 | ctrl_gates | synthesized control netlist, 20 clock edges | 5 | 23 to 29 s | 1,345 and 140 at tt | |
-| ctrl_routed | routed control netlist, 20 clock edges | 5 | 46 to 52 s | 2,058 and 485 at tt | |
+| ctrl_routed | routed control netlist beside d_cosim, 20 clock edges | 5 | 125 to 194 s (signoff sim on branch ctrl-routed) | 3,097 and 1,028 at tt | |
 | model | three block runs, the fit and the model in Icarus | 5 | 33 to 42 s of ngspice analysis a corner | 1,635 and 62 in the access run at ss_cold | 4 min |
 | logic | Yosys read, Icarus reset test, Verilator bench of 22 cases | 1 | about 15 s wall | | 10 min with the flow |
 | flow | stock flow of the control block on two cores, two slack runs | 1 | about 57 s wall | | with the logic |
