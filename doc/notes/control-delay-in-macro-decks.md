@@ -53,3 +53,18 @@ step, 27 ns). The wake deck stopped at 3.39337 us at tt with both 19 ns and 27 n
 1.5233 us at ss_cold with both 27 ns and 39 ns, so the stops sit at fixed instants of the
 sequence that the control delay only uncovers or hides. The next step is to find the stiff node of the input
 latches' simultaneous flip.
+
+## 4 Later attempts, with a shunt on every node
+
+Runs of 2026-12-23 with `rshunt=1e12` (note on the bisection of the transient stops, fourth
+bisection), ngspice on the decks that `signoff sim` wrote:
+
+| Control block in the deck | Tolerance | Deck, corner | Result |
+|---|---|---|---|
+| routed netlist on transistors | reltol 5e-4 | wake, tt | stop at 3.892 us, node "vdd" |
+| routed netlist on transistors | reltol 1e-4 | wake, tt | stop at 4.643 us, node "vdd" |
+| routed netlist on transistors | reltol 5e-4 | store_return, ff_hot | stop at 1.634 us, node "vdd" |
+| d_cosim, 33 ns (the routed block's 32.7 ns at ss_cold) | reltol 5e-4 | wake, all five corners | stop at 1.653 us at ss_cold ("cause unrecorded"); the other four ran through with 0 data errors |
+
+Neither the routed block on transistors nor the co-simulated logic with its slowest delay
+runs through every deck, so the macro decks keep 22 ns and the delay row stays open.

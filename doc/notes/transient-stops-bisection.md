@@ -39,6 +39,70 @@ on the deck that `signoff sim` wrote (same models, corner and cells).
 | 3 whole decks | `method=trap` everywhere, no deck tolerance | | power at sf_cold stops at 2.660 us, wake at sf_cold at 1.136 us |
 | 3 whole decks | `method=gear maxord=1` everywhere | | power and wake at sf_cold pass neither their 15 nor their 20 minute limit |
 
+### Fourth bisection: a shunt on every node, the output ramps of the co-simulated logic
+
+Each row is one ngspice run of a reproducer's deck, or of the whole deck where it says so, with
+the single change in the first column (runs of 2026-12-23 in scratch copies of the decks that
+`make repro-store-return` and `make repro-wake-routed` wrote).
+
+| Change | store_return at ff_hot, to 320 ns | wake, routed block, tt |
+|---|---|---|
+| `rshunt=1e12` (1 TOhm from every node to ground) | stop at 275.162 ns, cause unrecorded | runs to 660 ns |
+| `gmin=1e-15` | stop at 275.162 ns | |
+| output ramps of the co-simulated logic 2 ns in place of 5 ns | runs to 320 ns | |
+| co-simulated delay 22.3 ns in place of 22 ns | runs to 320 ns | |
+| `rshunt=1e12`, whole wake deck to 5.25 us | | stop at 3.892 us, node "vdd" |
+| `rshunt=1e12`, whole store_return with the routed block on transistors | stop at 1.634 us, node "vdd" | |
+| `rshunt=1e12` and reltol 1e-4, whole wake deck to 5.25 us | | stop at 4.643 us, node "vdd" (655 s) |
+| `set xtrtol=7` (ngspice's own trtol of 7 in place of the 1 it forces with XSPICE devices) | runs to 320 ns in 101 accepted and 18 rejected timepoints | |
+| `set xtrtol=7` with the shunt, whole wake deck with the co-simulated logic | | stop at 1.142 us at tt and at 0.669 us at ss_cold, cause unrecorded |
+
+A shunt does not remove the store_return stop, and moving the instant at which the
+co-simulated CAL output starts its ramp by 0.3 ns, or shortening the ramp, does. The stop is tied
+to that instant, not to a node that no device holds. With the routed block on transistors the
+stops at node "vdd" come back later in the whole decks, so the shunt does not carry the routed
+block through either.
+
+The operating point is a separate finding of the same runs. On the commit "Reproducer targets:
+one unpack step for both",
+store_return's operating point at tt, fs_hot and sf_cold needed source stepping after dynamic
+and true gmin stepping failed, with "singular matrix" warnings at the internal gate and noise
+nodes of PSP devices (`#GP`, `#NOI`) and at the flip-flops' local clock nodes. With the reset
+state of review R36 (array on VRET, periphery on), source stepping failed too at sf_cold, in
+261 s, so store_return and wake could not start there. With `rshunt=1e12` the same operating
+point converges in dynamic gmin stepping (156 s), and store_return, wake and reset_from_sleep
+start at sf_cold and tt in dynamic gmin stepping.
+
+Two whole-deck runs measured what one tolerance of 1e-4 for every deck would cost, with the
+shunt and the reset state of review R36 (`signoff sim` on a loaded machine, eleven ngspice
+runs on eight cores): wake at sf_cold ran through in 833 s (6,682 accepted and 2,942 rejected
+timepoints, 769 s of it in device load) against 312 to 363 s at reltol 5e-4 in the CI run
+before, and reset_from_sleep at tt ran through in 1,073 s. The co-simulated control delay of
+33 ns, which would carry the routed block's slowest clock-to-output, stopped the wake deck at
+ss_cold at 1.653 us ("cause unrecorded") at reltol 5e-4 with the shunt; the other four
+corners ran through.
+
+A whole run of `.ci/run` was then made on a branch with the shunt in the configuration
+(gear, reltol 5e-4, KLU, `rshunt=1e12`), the reset state of review R36 and the routed control
+block in the sleep bench (the commit "Configuration at gear, reltol 5e-4, KLU and a 1 TOhm
+shunt on every node", branch integrate, stopped after the macro's benches). With the shunt and
+the reset state, which also changes the control netlists and shifts every sequence by a cycle,
+the stops moved into decks that had run through before:
+
+| Deck | Corner | Before (CI run) | With the shunt and the reset state |
+|---|---|---|---|
+| store_return, reltol 1e-4 in the deck | ff_hot | 0 errors | stop at 17.750 us, at the rising clock edge before the last read; the last read's 16 bits counted as errors |
+| access | ss_cold | 115.4 ns, 0 errors | stop at 1.775 us |
+| ctrl_gates | ss_cold, tt | 0 errors | stop at 3.514 us and 4.508 us |
+| wake | sf_cold, ss_cold | 0 errors | stop at 0.664 us and 1.670 us |
+| bitline_128 (stretch) | ss_cold | stop at 0.461 us | stop at 0.904 us |
+
+With reltol 1e-4 in the wake deck all five corners ran through (804 to 904 s a run, loaded
+machine), and the reset-from-sleep bench, shortened to 29 cycles, ran through at reltol 1e-4
+at tt, ff_hot, fs_hot and sf_cold and stopped at ss_cold at 2.153 us. A step of at most 1 ns at
+reltol 5e-4 carried it through at ss_cold but stopped it at tt (2.881 us) and ff_hot
+(4.001 us).
+
 ## 3 Cause
 
 Not found. The results rule out the matrix solver (SPARSE stops at the same instant) and do
@@ -56,7 +120,20 @@ does not have.
 
 ## 4 Status
 
-Three bisections did not find the cause, so the configuration keeps the settings that carried
-every deck through in the last CI run (gear, reltol 5e-4, KLU, with store_return, power and
-read_margin at reltol 1e-4 in their own decks), and the pending list says so. No setting of
-those tried carries every deck through at lower cost.
+Four bisections did not find the cause of the transient stops. Every setting tried moves the
+stops between decks and corners instead of removing them. The shunt mends the operating point
+of the R36 reset state, but with that reset state it brought stops into store_return, access
+and the control gate bench. A tolerance of 1e-4 carried wake through at every corner but not
+the reset-from-sleep bench at ss_cold, and for every deck it would about double the time of
+the wake, decoder, tile and control benches, which the CI run, already 61 to 106 minutes
+against the 30-minute aim, cannot carry. The configuration therefore stays at gear, reltol
+5e-4 and KLU, with store_return, power, read_margin and the model's decks setting reltol 1e-4
+in their own decks. With it every deck ran through in the CI run of the commit "Routed control
+block without port buffers and with a buf_16 clock tree, its transistor bench and delay row;
+27 ns in the macro decks recorded" and in a run of `signoff run signoff/pistil.toml` on a clean
+clone of "Reproducer targets: one unpack step for both" on this machine (70 minutes for the
+macro configuration, SIGNOFF OPEN). The aim that no deck set its own tolerance is not met, and
+the pending row `transient_stops` says so with the cost. The reset state of review R36, whose
+operating point needs the shunt, stays off the main line until one setting carries
+store_return, wake, access, the control gate bench and the reset-from-sleep bench through
+together (pending row `reset_in_sleep`).
