@@ -322,3 +322,61 @@ Each was checked against the design and the benches; the table keeps those that 
      - The decoder's unit bench steps all 64 addresses for reads and writes
        and fails unless exactly the addressed line rises.
      - ``rowdec_unit`` (row ``rowdec_select``) at five corners.
+   * - R32
+     - A fresh clone's ``make test`` stops with "No module named pytest",
+       because only ``.ci/run`` installed the Python packages.
+     - serious
+     - ``make test``, ``make sim`` and ``make signoff`` make their own
+       environment in ``build/venv`` and install numpy and pytest into it;
+       ``.ci/run`` calls the make targets and installs no Python package.
+     - ``make test`` on a fresh clone with an empty HOME, and the run of
+       ``.ci/run`` named in the README.
+   * - R34
+     - The long transients stop with "timestep too small", and only reltol
+       1e-4 carried every deck through.
+     - serious
+     - Open. Two reproducers (``make repro-store-return``, ``make
+       repro-wake-routed``) and four bisections of settings, circuit, whole
+       decks, a shunt on every node and the co-simulated logic's output
+       ramps are recorded in the note on the bisection of the transient
+       stops; the cause is not found. The configuration stays at gear,
+       reltol 5e-4 and KLU, and store_return, power, read_margin and the
+       model's decks set reltol 1e-4 themselves.
+     - The reproducers, run outside CI; the run of ``.ci/run`` named in the
+       README for the setting; pending row ``transient_stops``.
+   * - R36
+     - A reset taken in sleep drops PERB and ACTB together, so a captured
+       READY and WEN that power up high can fire a write wordline into a
+       retained word.
+     - serious
+     - Open. Keeping the array on VRET through reset and swapping the
+       headers on the first edge was built and run on a branch with a
+       bench that resets from sleep, but its operating point needs a shunt
+       on every node, and with it several decks stopped (note on the reset
+       from sleep).
+     - Pending row ``reset_in_sleep``; not in CI.
+   * - R40
+     - The sleep figure leaves out the routed control block, which stays on
+       VDD in sleep.
+     - serious
+     - The sleep bench runs the routed control block on transistors in place
+       of the co-simulated logic, with the clock stopped low after the sleep
+       entry, and prints the block's own current. The clock tree is built
+       from sg13g2_buf_1, the size that leaks least. ``make all`` runs the
+       flow and rebuilds the routed netlist, and the ``ctrl_routed`` bench
+       compares it with the co-simulated logic every cycle at every corner.
+     - ``sleep`` at ff_hot (``leakage_ua`` and ``ctrl_leak_ua``) and
+       ``ctrl_routed`` at five corners in the run of ``.ci/run`` named in
+       the README; the block's leakage against the plan's 0.20 uA reserve
+       is pending as ``ctrl_sleep_reserve``. The macro decks still carry
+       the 22 ns co-simulated delay: the routed block on transistors and a
+       33 ns delay both stopped the wake deck (pending
+       ``pistil:spec:ctrl_routed_delay``; note on the control delay in the
+       macro decks).
+   * - R42
+     - The wake deck has no ``optran`` line, so a failed operating point
+       falls back to a transient one that ignores ``.ic``.
+     - minor
+     - Every deck turns the transient operating point off before its
+       transient.
+     - ``tests/test_decks.py`` reads every deck under ``benches/``.
