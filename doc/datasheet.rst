@@ -17,9 +17,8 @@ a third switch turns the periphery rail off in sleep.
 
 Every figure in this datasheet names the run that made it and whether it comes from the
 real-number model, the schematic or the extracted tile. "CI run" is ``bash .ci/run`` on a clean
-clone of the commit "Routed control block without port buffers and with a buf_16 clock tree,
-its transistor bench and delay row; 27 ns in the macro decks recorded" (2026-12-23, empty
-HOME), in which the macro's
+clone of the commit "Pending reasons of the transient stops and the reset in sleep after the
+fourth bisection" (2026-12-23, empty HOME, 66 minutes), in which the macro's
 array is the schematic array (far column and far row as transistor cells). The figures of the
 model, the logic and the flow were taken first with ``signoff sim`` on the commits that added
 them and read the same in the CI run.
@@ -126,8 +125,8 @@ inputs through 2 kOhm.
      - 120 ns at most (specification); 115.4 ns on the schematic (CI run)
      - ss_cold, 0.55 V, 0 C
    * - Control outputs after the rising edge
-     - 32.7 ns for the routed block (no wire RC, ``ctrl_routed``, signoff sim on branch
-       ctrl-routed); the macro runs carry 22 ns
+     - 32.7 ns for the routed block (no wire RC, ``ctrl_routed``, CI run); the macro runs
+       carry 22 ns
      - ss_cold, routed control block
    * - Start-up and wake
      - READY after the fifth edge from reset, or the seventh from the edge that samples
@@ -193,7 +192,7 @@ the least of 30 fixed-seed samples at each corner.
      - at most 1 uA
      - 0.710 uA
      - ff_hot
-     - schematic and routed control block, signoff sim on branch ctrl-routed
+     - schematic and routed control block, CI run
    * - Active power, 4 MHz
      - at most 8 uW
      - 2.048 uW
@@ -218,7 +217,7 @@ the least of 30 fixed-seed samples at each corner.
      - no routing violation, no negative slack with a 5 % derate
      - 0 violations; setup 198.36 ns, hold 0.122 ns
      - fast Liberty corner (hold)
-     - routed block, sg13g2_buf_1 clock tree, signoff sim on branch ctrl-routed
+     - routed block, sg13g2_buf_1 clock tree, CI run
    * - Synthesized control netlist on transistors
      - 0 errors
      - 0 of 200 checks; clock to output 18.4 ns
@@ -346,7 +345,7 @@ the routed control block on transistors, plus fifteen times that column's curren
 its current from VDDP where that is positive. The clock is stopped low. The VDD and VRET
 supplies hold the simulated column, decoder, drivers, clamps, replica, header and control
 block. The parts at ff_hot are given below (``sleep`` bench, schematic with the routed control
-block, signoff sim on branch ctrl-routed).
+block, CI run; the same figures came from signoff sim on branch ctrl-routed).
 
 .. list-table::
    :header-rows: 1

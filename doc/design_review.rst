@@ -9,10 +9,10 @@ The plan was reviewed before design work by reading and hand arithmetic. The tab
 below keeps each finding with its failing case, its severity, the fix that was
 adopted, and the test or run that covers it. A run named here is a bench of
 ``signoff/pistil.toml``; a part that is not built yet is named with the work that
-will carry it. Every bench named below ran in the CI run on the commit "Routed control
-block without port buffers and with a buf_16 clock tree, its transistor bench and delay row;
-27 ns in the macro decks recorded" (2026-12-23), among them those behind R15, R16, R18, R24 and R25 and the
-write under mismatch (R28); its figures are in the README's results section.
+will carry it. Every bench named below ran in the CI run on the commit "Pending reasons of
+the transient stops and the reset in sleep after the fourth bisection" (2026-12-23, started
+20:10 UTC), among them those behind R15, R16, R18, R24 and R25 and the write under mismatch
+(R28); its figures are in the README's results section.
 
 .. list-table::
    :header-rows: 1
@@ -336,10 +336,11 @@ Each was checked against the design and the benches; the table keeps those that 
        1e-4 carried every deck through.
      - serious
      - Open. Two reproducers (``make repro-store-return``, ``make
-       repro-wake-routed``) and four bisections of settings, circuit, whole
-       decks, a shunt on every node and the co-simulated logic's output
-       ramps are recorded in the note on the bisection of the transient
-       stops; the cause is not found. The configuration stays at gear,
+       repro-wake-routed``) and five recorded attempts (settings, circuit,
+       whole decks, a shunt on every node with the co-simulated logic's
+       output ramps, and reltol 1e-4 in every deck, which stopped wake at
+       ss_cold and failed its operating point at sf_cold) are in the note on
+       the bisection of the transient stops; the cause is not found. The configuration stays at gear,
        reltol 5e-4 and KLU, and store_return, power, read_margin and the
        model's decks set reltol 1e-4 themselves.
      - The reproducers, run outside CI; the run of ``.ci/run`` named in the

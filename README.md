@@ -44,14 +44,17 @@ The diagram shows one column in full; the other fifteen repeat it.
 
 ## 2 Results
 
-"CI run" is the run of `bash .ci/run` on a clean clone of the commit "Routed control block
-without port buffers and with a buf_16 clock tree, its transistor bench and delay row; 27 ns in
-the macro decks recorded" on 2026-12-23 (started 01:38 UTC) with an empty HOME. It took 61
-minutes of wall time on this 8-core machine, one ngspice thread a run (about 390 CPU minutes
-of ngspice time), exited 0, and gave SIGNOFF OPEN for the macro (`signoff/pistil.toml`, 31 of
-its 37 rows met, the six missed each on the pending list, all three planted faults caught)
-and SIGNOFF PASS for the tile (`signoff/tile.toml`). The CI run before it, on the commit
-before the flow change, gave the same figures for every row the two share. Every figure below is from that run unless a row says otherwise. The
+"CI run" is the run of `bash .ci/run` on a clean clone of the commit "Pending reasons of the
+transient stops and the reset in sleep after the fourth bisection" on 2026-12-23 (started
+20:10 UTC) with an empty HOME. It took 66 minutes of wall time on this 8-core machine, one
+ngspice thread a run (about 420 CPU minutes of ngspice time), exited 0, and gave SIGNOFF OPEN
+for the macro (`signoff/pistil.toml`, 31 of its 37 rows met, the six missed each on the
+pending list, all three planted faults caught) and SIGNOFF PASS for the tile
+(`signoff/tile.toml`). It is the first CI run with the routed control block in the sleep bench
+and the `ctrl_routed` bench; every row that it shares with the CI run before it (on the commit
+"Routed control block without port buffers and with a buf_16 clock tree, its transistor bench
+and delay row; 27 ns in the macro decks recorded") gave the same figure, except sleep and the
+routed block's delay, which those changes moved. Every figure below is from that run unless a row says otherwise. The
 macro's rows are judged on the schematic array (the far column and far row as transistor
 cells, section 1), with fixed seeds 1 to 30 for the mismatch rows; only the tile's own row
 runs on the extracted tile.
@@ -74,7 +77,7 @@ runs on the extracted tile.
 | access: falling edge to the last DOUT bit | at most 120 ns | 115.4 ns | ss_cold | schematic | met |
 | access_schematic (own row): access on the schematic, leaving 20 ns for extraction | at most 100 ns | 115.4 ns | ss_cold | schematic | missed (pending) |
 | access_data, access_transitions (own rows) | 0 | 0 and 0 | ss_cold | schematic | met |
-| sleep: leakage at 0.35 V | at most 1 uA | 0.494 uA | ff_hot | schematic | met |
+| sleep: leakage at 0.35 V | at most 1 uA | 0.710 uA, of which the routed control block 0.228 uA | ff_hot | schematic, routed control block | met |
 | power: 4 MHz, reads and writes in turn | at most 8 uW | 2.048 uW | tt | schematic | met |
 | low_supply (stretch): bit errors at 0.5 V | 0 | 0 | tt | schematic | met |
 | bitline_128 (stretch): bit errors on a 128-cell bitline at 0.55 V | 0 | 2 at tt, ff_hot, sf_cold and fs_hot; ss_cold stopped with "timestep too small" at 0.46 us | | schematic | missed (pending) |
@@ -83,7 +86,7 @@ runs on the extracted tile.
 | input_hold, input_set (own rows) | 0 | 0 and 0 | all five | schematic | met |
 | model_access, model_access_slow, logic and flow rows | | section 2.3 | | | met |
 | ctrl_gates_function, ctrl_gates_delay, ctrl_routed_function (own rows) | | section 2.3 | | | met |
-| ctrl_routed_delay (own row): routed control block's clock to output | at most 22 ns | 26.2 ns (section 2.3) | ss_cold | routed block on transistors | missed (pending) |
+| ctrl_routed_delay (own row): routed control block's clock to output | at most 22 ns | 32.7 ns (section 2.3) | ss_cold | routed block on transistors | missed (pending) |
 | tile_store_return (tile configuration): extracted tile, both patterns | 0 bit errors | 0 | all five | extracted tile (capacitance) | met |
 
 The rows that hold at every corner are given per corner below. The store-and-return figure
@@ -111,11 +114,12 @@ The sleep figure is the VDD and VRET supply currents, which hold the simulated c
 decoder, drivers, replica, header and, since the sleep bench runs the macro on the routed
 control block with the clock stopped, that block too, plus fifteen times the column's current from VDDM and
 its current from VDDP where that is positive. It is taken over the last 5 us of a 50 us run,
-once VDDP has settled (14.7 mV at ff_hot). At ff_hot the parts were 48.8 nA from VDD, 25.0 nA
-from VRET and 28.0 nA from the column's VDDM (438 pA a cell), with 7.4 nA returned by the
-column into VDDP. Those parts are from the CI run with the co-simulated logic. With the routed
-block the bench gives 0.710 uA at ff_hot, of which the block draws 0.228 uA (`ctrl_leak_ua`,
-signoff sim on branch ctrl-routed; note on the sleep figure and the control block).
+once VDDP has settled (14.7 mV at ff_hot). In the CI run the parts at ff_hot were 265.0 nA
+from VDD, of which the routed block draws 228.0 nA (`ctrl_leak_ua`), 25.0 nA from VRET and
+28.0 nA from the column's VDDM (438 pA a cell), with 7.4 nA returned by the column into VDDP.
+In the CI run before it, with the co-simulated logic and its kit output inverters in place of
+the block, VDD gave 48.8 nA and the row 0.494 uA (note on the sleep figure and the control
+block).
 
 ### 2.1 Write under mismatch and planted faults
 
@@ -127,8 +131,9 @@ wordline pulse measured in the same run was 104.1 ns (ss_cold, sample 30).
 
 The planted circuit fault draws the bit cell's storage pull-downs at 0.5 um instead of
 0.13 um (`tests/faults/long_cell_pulldown.patch`); the reverse short-channel effect raises
-the cell's leakage about fivefold, and the sleep row at ff_hot reads 2.37 uA against its
-1 uA limit (0.494 uA without the patch; figure from the corner work). The planted layout
+the cell's leakage about fivefold, and the sleep row at ff_hot reads 2.584 uA against its
+1 uA limit in the CI run (0.710 uA without the patch; 2.37 uA against 0.494 uA in the corner
+work, with the co-simulated logic in the sleep bench). The planted layout
 fault leaves out the tile's well tie (`tests/faults/tile_well_tie.patch`), and the tile's LVS
 finds the PMOS bodies unconnected. In the CI run each configuration's faults were caught (3
 of 3 for the macro, 1 of 1 for the tile).
@@ -186,7 +191,7 @@ replica access-length fault" and the commit before it).
 | ctrl_gates_function (own row): synthesized control netlist on transistors | 0 errors | 0 of 200 checks at each corner | all five | standard-cell transistors |
 | ctrl_gates_delay (own row): its slowest clock to output | at most 22 ns, the co-simulated delay | 18.4 ns | ss_cold | standard-cell transistors |
 | ctrl_routed_function (own row): the routed control netlist on transistors, no wire RC | 0 errors | 0 of 200 checks at each corner | all five | routed block, standard-cell transistors |
-| ctrl_routed_delay (own row): its slowest clock to output, clock tree included | at most 22 ns, the co-simulated delay | 26.2 ns | ss_cold | routed block, standard-cell transistors; missed (pending) |
+| ctrl_routed_delay (own row): its slowest clock to output, clock tree included | at most 22 ns, the co-simulated delay | 32.7 ns | ss_cold | routed block, standard-cell transistors; missed (pending) |
 
 The model's access is the replica's wordline delay, the replica bitline's fall to its detector
 level at the fitted current, and the strobe and latch delays. Its transistor reference is the
@@ -201,8 +206,8 @@ and builds its two-stage clock tree from sg13g2_buf_1, the size that leaks least
 set-up is newer than its final netlist and writes the routed netlist
 (`netlists/ctrl_routed.sp`) from it on every build. The `ctrl_routed` bench runs that netlist
 on transistors beside the RTL co-simulated through d_cosim, on the same pins, at every corner,
-and compares every output each cycle. Its clock-to-output at ss_cold is 32.7 ns (signoff sim
-on branch ctrl-routed), against 25.1 ns with sg13g2_buf_16 in the same bench. The co-simulated logic in the macro benches carries 22 ns, which
+and compares every output each cycle. Its clock-to-output at ss_cold is 32.7 ns (CI run),
+against 25.1 ns with sg13g2_buf_16 in the same bench (signoff sim on branch ctrl-routed). The co-simulated logic in the macro benches carries 22 ns, which
 bounds the synthesized netlist but not the routed one: with 19, 27 and 39 ns the wake and
 access decks stopped with "timestep too small" at some corners (notes on the control
 clock-to-output and on the control delay in the macro decks).
@@ -291,37 +296,41 @@ timepoints. The plan's budget is beside it.
 
 | Bench | Scope | Runs in CI | Time a run | Timepoints (accepted, rejected) | Plan's budget |
 |---|---|---|---|---|---|
-| store_return | macro, start-up and 64 operations, reltol 1e-4 | 5 | 2,540 to 3,105 s (2,790 s at tt) | 23,517 and 9,698 at tt | 20 min |
-| wake | slice, 21 cycles | 5 | 276 to 333 s | 3,798 and 1,461 at tt | 3 min |
-| read_margin | four cells, replica, decoder's read path, search and read transients, four DC sweeps, 1 ns step; 30 at ff and 0.55 V as well | 180 | 13 to 24 s | | 20 s |
-| write_mismatch | two mismatch cells written through the write driver, 4 cycles | 60 | 1.5 to 3.0 s | | |
-| retain | one cell, two DC sweeps | 150 | about 1 s | | 5 s |
-| access | macro, start-up and 7 cycles | 1 | 359 s | 2,156 and 854 | 5 min |
-| sleep | slice with the routed control block, 50 us | 1 | 325 s (signoff sim on branch ctrl-routed) | 1,608 and 322 | 5 min |
-| power | slice, 17 cycles at 0.6 V and at 0.5 V, reltol 1e-4 | 2 | 377 s and 378 s | 5,226 and 2,120 at 0.6 V | 5 min |
-| bitline_128 | four cells on a 128-cell column | 5 | 2.8 to 3.7 s | | 2 min |
-| rowdec_unit | decoder, 130 cycles over all addresses | 5 | 198 to 211 s | 10,308 and 2,177 at tt | |
-| inlatch_unit | flip-flops on the macro's clock path | 5 | 39 to 57 s | 2,635 and 133 at tt | |
-| ctrl_gates | synthesized control netlist, 20 clock edges | 5 | 23 to 29 s | 1,345 and 140 at tt | |
-| ctrl_routed | routed control netlist beside d_cosim, 20 clock edges | 5 | 125 to 194 s (signoff sim on branch ctrl-routed) | 3,097 and 1,028 at tt | |
-| model | three block runs, the fit and the model in Icarus | 5 | 33 to 42 s of ngspice analysis a corner | 1,635 and 62 in the access run at ss_cold | 4 min |
-| logic | Yosys read, Icarus reset test, Verilator bench of 22 cases | 1 | about 15 s wall | | 10 min with the flow |
-| flow | stock flow of the control block on two cores, two slack runs | 1 | about 57 s wall | | with the logic |
-| tile_rw | extracted tile, 39 cycles, reltol 5e-4 (tile configuration) | 5 | 268 to 320 s (293 s at tt) | 3,008 and 473 at tt | tile, 12 min in all |
+| store_return | macro, start-up and 64 operations, reltol 1e-4 | 5 | 2,698 to 3,305 s (3,014 s at tt) | 23,517 and 9,698 at tt | 20 min |
+| wake | slice, 21 cycles | 5 | 261 to 316 s | 3,798 and 1,461 at tt | 3 min |
+| read_margin | four cells, replica, decoder's read path, search and read transients, four DC sweeps, 1 ns step; 30 at ff and 0.55 V as well | 180 | 13.8 to 23.1 s | | 20 s |
+| write_mismatch | two mismatch cells written through the write driver, 4 cycles | 60 | 1.5 to 3.2 s | | |
+| retain | one cell, two DC sweeps | 150 | under 1 s wall (no rusage in its deck) | | 5 s |
+| access | macro, start-up and 7 cycles | 1 | 413 s | 2,156 and 854 | 5 min |
+| sleep | slice with the routed control block, 50 us | 1 | 215 s | 1,608 and 322 | 5 min |
+| power | slice, 17 cycles at 0.6 V and at 0.5 V, reltol 1e-4 | 2 | 432 s and 399 s | 5,226 and 2,120 at 0.6 V | 5 min |
+| bitline_128 | four cells on a 128-cell column | 5 | 2.7 to 4.0 s | | 2 min |
+| rowdec_unit | decoder, 130 cycles over all addresses | 5 | 187 to 227 s | 10,308 and 2,177 at tt | |
+| inlatch_unit | flip-flops on the macro's clock path | 5 | 37 to 59 s | 2,635 and 133 at tt | |
+| ctrl_gates | synthesized control netlist, 20 clock edges | 5 | 29 to 36 s | 1,345 and 140 at tt | |
+| ctrl_routed | routed control netlist beside d_cosim, 20 clock edges | 5 | 63 to 86 s | 3,097 and 1,028 at tt | |
+| model | three block runs, the fit and the model in Icarus | 5 | 38 to 41 s of ngspice analysis a corner | 1,635 and 62 in the access run at ss_cold | 4 min |
+| logic | Yosys read, Icarus reset test, Verilator bench of 22 cases | 1 | 17 s wall | | 10 min with the flow |
+| flow | stock flow of the control block on two cores, two slack runs | 1 | 75 s wall | | with the logic |
+| tile_rw | extracted tile, 39 cycles, reltol 5e-4 (tile configuration) | 5 | 291 to 340 s (309 s at tt) | 3,008 and 473 at tt | tile, 12 min in all |
 
-The store-and-return run misses its budget by about 2.6 times and the wake run by about 2
-times, the read-margin runs take up to 1.3 times the plan's 20 s, and the tile_rw runs take
-about 24 CPU minutes for five corners against the 12 minutes planned for the tile; all stand
-in the pending list. The whole CI run (61 minutes) misses the specification's 30-minute aim,
-since the five store-and-return runs alone take 42 to 52 minutes each. The store-and-return
-run needs reltol 1e-4, because at 5e-4 it stopped with "timestep too small" at three corners
-(design note on tolerance and solver); at 5e-4 the tt run took 1,852 s.
+The store-and-return run misses its budget by about 2.5 times (50 minutes at tt) and the wake
+run by up to 1.8 times, the read-margin runs take up to 1.15 times the plan's 20 s, and the
+tile_rw runs take about 26 CPU minutes for five corners against the 12 minutes planned for the
+tile; all stand in the pending list. The whole CI run (66 minutes) misses the specification's
+30-minute aim: the five store-and-return runs, started together 2.5 minutes into the run,
+take 45 to 55 minutes each, and the tile configuration runs after the macro's (about 9
+minutes). The store-and-return run needs reltol 1e-4, because at
+5e-4 it stopped with "timestep too small" at three corners (design note on tolerance and
+solver); at 5e-4 the tt run took 1,852 s.
 The cause of those stops is not found. Two short reproducers (`make repro-store-return`,
-`make repro-wake-routed`, neither part of CI) and three bisections of the settings, the
-circuit and the whole decks are recorded in the note on the bisection of the transient stops:
+`make repro-wake-routed`, neither part of CI) and five recorded attempts (settings, circuit,
+whole decks, a shunt on every node with the co-simulated logic's output ramps, and one
+tolerance of 1e-4 for every deck) are in the note on the bisection of the transient stops:
 SPARSE stops where KLU does, the trapezoidal rule and the first-order method each carry a
-reproducer through but stop or overrun on whole decks, and decoupling of 1 pF or 1 nF on VDD
-removes one stop while 10 pF keeps it.
+reproducer through but stop or overrun on whole decks, decoupling of 1 pF or 1 nF on VDD
+removes one stop while 10 pF keeps it, and reltol 1e-4 in every deck stopped the wake deck at
+ss_cold and failed its operating point at sf_cold.
 
 ## 7 Repository
 

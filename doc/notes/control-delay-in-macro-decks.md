@@ -68,3 +68,8 @@ bisection), ngspice on the decks that `signoff sim` wrote:
 
 Neither the routed block on transistors nor the co-simulated logic with its slowest delay
 runs through every deck, so the macro decks keep 22 ns and the delay row stays open.
+
+With the 22 ns delay and reltol 1e-4 in every deck (fifth attempt in the note on the bisection
+of the transient stops), the wake deck at ss_cold stopped at 1.40293 us, the instant at which
+it had stopped with 39 ns and reltol 1e-4 in the wake deck (1.40292 us, table in section 1):
+that stop belongs to the circuit's sequence, whichever delay the co-simulated logic carries.

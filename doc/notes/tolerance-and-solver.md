@@ -61,3 +61,9 @@ iterations, 60 s), because Newton's first iteration from zero meets a singular m
 internal node of an off PSP device. The transient operating point is switched off in every
 deck (`optran` with a zero step), so an operating point that fails stops the run instead
 of starting it from a guessed state.
+
+One tolerance of 1e-4 for every deck, with the decks' own lines taken out, was tried on the
+main line's circuit (fifth attempt in the note on the bisection of the transient stops): the
+wake deck then stopped at ss_cold at 1.40293 us and its operating point failed at sf_cold
+after gmin and source stepping, where at 5e-4 both run through, so the split between the
+configuration's 5e-4 and the four decks' 1e-4 stays.

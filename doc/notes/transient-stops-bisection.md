@@ -103,6 +103,32 @@ at tt, ff_hot, fs_hot and sf_cold and stopped at ss_cold at 2.153 us. A step of 
 reltol 5e-4 carried it through at ss_cold but stopped it at tt (2.881 us) and ff_hot
 (4.001 us).
 
+### Fifth attempt: one tolerance of 1e-4 for every deck
+
+The issue on the stops asks that, where three bisections do not find the cause, every deck
+run at the one setting that carries all of them through. The configuration was set to gear,
+reltol 1e-4 and KLU, the four decks' own `.options reltol=1e-4` lines were taken out (branch
+tol, not merged), and the decks that had run at 5e-4 were run by `signoff sim` on the main
+line's circuit (no shunt, the reset state of the CI run) while the CI run of the commit
+"Pending reasons of the transient stops and the reset in sleep after the fourth bisection"
+loaded the machine:
+
+| Deck | Corner | Result at reltol 1e-4 | At 5e-4 in the CI run |
+|---|---|---|---|
+| wake | ss_cold | stop at 1.40293 us, "cause unrecorded", 1,212 iterations at the last timepoint (188 s) | 1.679 us, 0 errors, 267 s |
+| wake | sf_cold | operating point failed: dynamic gmin, true gmin and source stepping each failed (4,042 iterations, 153 s) | 1.637 us, 0 errors, 316 s |
+| access | ss_cold | 115.425 ns, 0 data errors, 656 s, 3,878 and 1,760 timepoints | 115.374 ns, 413 s |
+| ctrl_routed | ss_cold | 0 errors, 32.27 ns, 141 s | 0 errors, 32.74 ns, 75 s |
+| ctrl_gates | ss_cold, tt | 0 errors at both, 17.25 ns at ss_cold, 44 s | 0 errors, 18.36 ns, 36 s |
+
+So a tolerance of 1e-4 in every deck does not carry every deck through on the main line
+either: it makes the wake deck stop at ss_cold and lose its operating point at sf_cold, where
+5e-4 runs through. The wake stop at ss_cold falls at the instant where the same deck stopped
+with a 39 ns control delay at reltol 1e-4 (1.40292 us, note on the control delay in the macro
+decks), 28 ns after the falling clock edge at 1.375 us: it is tied to an event of the circuit,
+not to the control delay. The figures of the decks that ran through agree with the 5e-4 runs
+within 0.05 ns on access and 1.1 ns on the control blocks' delay.
+
 ## 3 Cause
 
 Not found. The results rule out the matrix solver (SPARSE stops at the same instant) and do
@@ -120,20 +146,33 @@ does not have.
 
 ## 4 Status
 
-Four bisections did not find the cause of the transient stops. Every setting tried moves the
-stops between decks and corners instead of removing them. The shunt mends the operating point
-of the R36 reset state, but with that reset state it brought stops into store_return, access
-and the control gate bench. A tolerance of 1e-4 carried wake through at every corner but not
-the reset-from-sleep bench at ss_cold, and for every deck it would about double the time of
-the wake, decoder, tile and control benches, which the CI run, already 61 to 106 minutes
-against the 30-minute aim, cannot carry. The configuration therefore stays at gear, reltol
-5e-4 and KLU, with store_return, power, read_margin and the model's decks setting reltol 1e-4
-in their own decks. With it every deck ran through in the CI run of the commit "Routed control
-block without port buffers and with a buf_16 clock tree, its transistor bench and delay row;
-27 ns in the macro decks recorded" and in a run of `signoff run signoff/pistil.toml` on a clean
-clone of "Reproducer targets: one unpack step for both" on this machine (70 minutes for the
-macro configuration, SIGNOFF OPEN). The aim that no deck set its own tolerance is not met, and
-the pending row `transient_stops` says so with the cost. The reset state of review R36, whose
-operating point needs the shunt, stays off the main line until one setting carries
-store_return, wake, access, the control gate bench and the reset-from-sleep bench through
-together (pending row `reset_in_sleep`).
+Five recorded attempts did not find the cause of the transient stops. Every setting tried
+moves the stops between decks and corners instead of removing them. The shunt mends the
+operating point of the R36 reset state, but with that reset state it brought stops into
+store_return, access and the control gate bench. A tolerance of 1e-4 carried wake through at
+every corner with the shunt and the R36 reset state, but on the main line's circuit it stopped
+wake at ss_cold and failed its operating point at sf_cold (fifth attempt), and for every deck
+it would about double the time of the wake, access, decoder, tile and control benches, which
+the CI run, already 66 minutes against the 30-minute aim, cannot carry. The configuration
+therefore stays at gear, reltol 5e-4 and KLU, with store_return, power, read_margin and the
+model's decks setting reltol 1e-4 in their own decks. With it every deck ran through in the CI
+run of the commit "Pending reasons of the transient stops and the reset in sleep after the
+fourth bisection" (66 minutes, SIGNOFF OPEN for the macro, SIGNOFF PASS for the tile), as in
+the CI run before it. No single setting carries every deck through, so the aim that no deck
+set its own tolerance is not met, and the pending row `transient_stops` says so with the cost.
+The reset state of review R36, whose operating point needs the shunt, stays off the main line
+until one setting carries store_return, wake, access, the control gate bench and the
+reset-from-sleep bench through together (pending row `reset_in_sleep`).
+
+A reading of ngspice's current sources (the transient loop, the Newton iteration, the load
+driver, the node convergence test and the OSDI load; not necessarily the code of the
+installed ngspice 45) was made to find what reports the unnamed failures, and it does not
+explain them. A stop names no node when the last iteration's non-convergence came from a
+device during the load, since the load driver then clears the named node. Of the device kinds
+in these decks, the OSDI glue reports non-convergence only when a model limits a voltage, and
+the kit's PSP, JUNCAP, resistor and varactor sources contain no `$limit` call; the XSPICE
+bridges report it only with input limiting, which is off and which the review found to change
+nothing. So the source of the report is not found. What the reading does confirm is the other
+point of section 3: after a failed solve ngspice cuts the step and retries without restoring
+the last accepted solution, and the OSDI glue evaluates the kit models at the last iterate,
+with no predictor of its own.
