@@ -324,13 +324,15 @@ minutes). The store-and-return run needs reltol 1e-4, because at
 5e-4 it stopped with "timestep too small" at three corners (design note on tolerance and
 solver); at 5e-4 the tt run took 1,852 s.
 The cause of those stops is not found. Two short reproducers (`make repro-store-return`,
-`make repro-wake-routed`, neither part of CI) and five recorded attempts (settings, circuit,
-whole decks, a shunt on every node with the co-simulated logic's output ramps, and one
-tolerance of 1e-4 for every deck) are in the note on the bisection of the transient stops:
+`make repro-wake-routed`, neither part of CI) and six recorded attempts (settings, circuit,
+whole decks, a shunt on every node with the co-simulated logic's output ramps, one tolerance
+of 1e-4 for every deck, and a buffer before the input flip-flops' master) are in the note on
+the bisection of the transient stops:
 SPARSE stops where KLU does, the trapezoidal rule and the first-order method each carry a
 reproducer through but stop or overrun on whole decks, decoupling of 1 pF or 1 nF on VDD
-removes one stop while 10 pF keeps it, and reltol 1e-4 in every deck stopped the wake deck at
-ss_cold and failed its operating point at sf_cold.
+removes one stop while 10 pF keeps it, reltol 1e-4 in every deck stopped the wake deck at
+ss_cold and failed its operating point at sf_cold, and the buffer removed two reproduced stops
+that fall where many input flip-flops switch at once but stopped the access deck at ss_cold.
 
 ## 7 Repository
 

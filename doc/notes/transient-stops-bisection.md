@@ -129,6 +129,41 @@ decks), 28 ns after the falling clock edge at 1.375 us: it is tied to an event o
 not to the control delay. The figures of the decks that ran through agree with the 5e-4 runs
 within 0.05 ns on access and 1.1 ns on the control blocks' delay.
 
+### Sixth attempt: the input flip-flops' master input buffered
+
+The wake stop at ss_cold at reltol 1e-4 was cut to a reproducer (the deck that `signoff sim`
+wrote, `tran 20n 1450n 0 20n`, saving the flip-flops' internal nodes): it stops at
+1.40293 us as the whole deck does (230 s), and at 5e-4 the same cut runs to 1.45 us. At the
+stop the masters of the input flip-flops (`inlatch`) of ADDR0, ADDR1, ADDR2, ADDR5, DIN0 and the
+captured READY are switching together: the macro's clock reaches them about 26 ns after the
+falling pin edge at 1.375 us, the master pass gates open, and each master node `m` is being
+charged or discharged through its pass gate from the input delay's last stage, a stack of
+four 0.15 um devices, while `mb` swings 0.25 V in the last 3 ns. The one change tried was
+in the circuit: two inverters of the local clock's size between the delay stack and the
+master pass gate, so that a strong driver and not the stack drives `m` (branch inlatch-buf,
+not merged). Each row is one run with that change:
+
+| Run | Result with the buffer | Without it |
+|---|---|---|
+| wake reproducer, ss_cold, reltol 1e-4, to 1.45 us | runs through, 119 s | stop at 1.40293 us, 230 s |
+| whole wake deck, ss_cold, reltol 1e-4 | runs through, 457 s | stop at 1.40293 us |
+| store_return reproducer, ff_hot, reltol 5e-4, `tran 20n 320n 0 20n` | runs through, 27 s | stop at 275.162 ns ("cause unrecorded"), 107 s, on the same commit |
+| whole wake deck, sf_cold, reltol 1e-4 | operating point fails (gmin and source stepping) | the same |
+| whole wake deck, ss_cold, reltol 5e-4, co-simulated delay 33 ns | stop at 1.52315 us, where the slaves of the same flip-flops switch 23 ns after the rising edge | stop at 1.653 us with the shunt (fourth bisection) |
+| inlatch_unit, all five corners, reltol 5e-4 | input_hold and input_set met (0 and 0) | met |
+| wake at the CI configuration (5e-4) | 1.606 us at ff_hot and 1.619 us at fs_hot, 0 errors; operating point failed at tt and sf_cold; stop at 4.32834 us at ss_cold | runs through at all five |
+| access, ss_cold, 5e-4 | stop at 2.83984 us | 115.374 ns |
+| sleep, ff_hot, 5e-4 | 0.712 uA | 0.710 uA |
+| power, tt, 0.6 V, deck's 1e-4 | operating point failed | 2.048 uW |
+
+The buffer removes both reproduced stops, so the first of them is tied to the input
+flip-flops' master opening onto the weak delay stack, but it brings a stop into the access deck
+at ss_cold and costs the operating point of the wake deck at tt and sf_cold and of the power
+deck at tt, so it stays off the main line. The stops of the wake deck at 1.523 us with 27, 33
+and 39 ns and at 1.40293 us without the buffer both fall where many of the macro's 24 input
+flip-flops switch at once; the access stop at 2.83984 us equals the one that the 27 ns delay
+brought (2.83961 us).
+
 ## 3 Cause
 
 Not found. The results rule out the matrix solver (SPARSE stops at the same instant) and do
@@ -146,7 +181,7 @@ does not have.
 
 ## 4 Status
 
-Five recorded attempts did not find the cause of the transient stops. Every setting tried
+Six recorded attempts did not find the cause of the transient stops; the sixth tied one stop to the input flip-flops' master opening onto the weak delay stack, but its circuit change moved the stops and cost operating points elsewhere. Every setting tried
 moves the stops between decks and corners instead of removing them. The shunt mends the
 operating point of the R36 reset state, but with that reset state it brought stops into
 store_return, access and the control gate bench. A tolerance of 1e-4 carried wake through at
