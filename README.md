@@ -324,10 +324,10 @@ minutes). The store-and-return run needs reltol 1e-4, because at
 5e-4 it stopped with "timestep too small" at three corners (design note on tolerance and
 solver); at 5e-4 the tt run took 1,852 s.
 The cause of those stops is not found. Two short reproducers (`make repro-store-return`,
-`make repro-wake-routed`, neither part of CI) and six recorded attempts (settings, circuit,
+`make repro-wake-routed`, neither part of CI) and seven recorded attempts (settings, circuit,
 whole decks, a shunt on every node with the co-simulated logic's output ramps, one tolerance
-of 1e-4 for every deck, and a buffer before the input flip-flops' master) are in the note on
-the bisection of the transient stops:
+of 1e-4 for every deck, a buffer before the input flip-flops' master and a sharper local clock
+in them) are in the note on the bisection of the transient stops:
 SPARSE stops where KLU does, the trapezoidal rule and the first-order method each carry a
 reproducer through but stop or overrun on whole decks, decoupling of 1 pF or 1 nF on VDD
 removes one stop while 10 pF keeps it, reltol 1e-4 in every deck stopped the wake deck at

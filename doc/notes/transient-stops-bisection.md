@@ -164,6 +164,15 @@ and 39 ns and at 1.40293 us without the buffer both fall where many of the macro
 flip-flops switch at once; the access stop at 2.83984 us equals the one that the 27 ns delay
 brought (2.83961 us).
 
+### Seventh attempt: sharper local clock in the input flip-flops
+
+The flip-flops' two local clock inverters were drawn at twice their width (PMOS 0.6 um, NMOS
+0.3 um), so that their pass gates open faster, in copies of the decks that `signoff sim` wrote
+for the CI run (not on any branch). The wake reproducer at ss_cold at reltol 1e-4 still
+stopped, at 1.40314 us; the store_return reproducer at ff_hot ran through (26 s); and at the
+CI configuration the whole wake deck stopped at tt at 275.578 ns and at ss_cold at 1.92134 us,
+and its operating point failed at sf_cold. The change was dropped.
+
 ## 3 Cause
 
 Not found. The results rule out the matrix solver (SPARSE stops at the same instant) and do
@@ -181,7 +190,7 @@ does not have.
 
 ## 4 Status
 
-Six recorded attempts did not find the cause of the transient stops; the sixth tied one stop to the input flip-flops' master opening onto the weak delay stack, but its circuit change moved the stops and cost operating points elsewhere. Every setting tried
+Seven recorded attempts did not find the cause of the transient stops; the sixth tied one stop to the input flip-flops' master opening onto the weak delay stack, but its circuit change moved the stops and cost operating points elsewhere. Every setting tried
 moves the stops between decks and corners instead of removing them. The shunt mends the
 operating point of the R36 reset state, but with that reset state it brought stops into
 store_return, access and the control gate bench. A tolerance of 1e-4 carried wake through at
