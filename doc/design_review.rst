@@ -341,8 +341,8 @@ Each was checked against the design and the benches; the table keeps those that 
        output ramps, reltol 1e-4 in every deck, which stopped wake at
        ss_cold and failed its operating point at sf_cold, and a buffer before
        the input flip-flops' master, which removed two reproduced stops and
-       brought others) are in the note on the bisection of the transient
-       stops; the cause is not found. The configuration stays at gear,
+       brought others, and a sharper local clock in them) are in the note on
+       the bisection of the transient stops; the cause is not found. The configuration stays at gear,
        reltol 5e-4 and KLU, and store_return, power, read_margin and the
        model's decks set reltol 1e-4 themselves.
      - The reproducers, run outside CI; the run of ``.ci/run`` named in the
