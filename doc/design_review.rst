@@ -336,7 +336,7 @@ Each was checked against the design and the benches; the table keeps those that 
        1e-4 carried every deck through.
      - serious
      - Open. Two reproducers (``make repro-store-return``, ``make
-       repro-wake-routed``) and five recorded attempts (settings, circuit,
+       repro-wake-routed``) and seven recorded attempts (settings, circuit,
        whole decks, a shunt on every node with the co-simulated logic's
        output ramps, reltol 1e-4 in every deck, which stopped wake at
        ss_cold and failed its operating point at sf_cold, and a buffer before
