@@ -7,7 +7,10 @@
 
 Xctrl clk rst_n sleep cmp trim0 trim1 trim2 cal actb retb perb ready outen sat vdd 0 ctrl_gates
 
-* supply, clock, inputs, loads and checks
+* supply, clock, inputs and loads
+.include "ctrl_stimulus.inc"
+
+* checks against the RTL's vectors
 .include "ctrl_gates_checks.inc"
 
 .end

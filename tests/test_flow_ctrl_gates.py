@@ -102,7 +102,8 @@ def test_committed_netlist_is_current(tmp_path):
 
 def test_bench_holds_the_rtl_expectations():
     block = gen.bench_block(gen.SEQUENCE, gen.expected_outputs(gen.SEQUENCE))
-    deck = (ROOT / "benches" / "ctrl_gates_checks.inc").read_text().splitlines()
+    deck = ((ROOT / "benches" / "ctrl_stimulus.inc").read_text()
+            + (ROOT / "benches" / "ctrl_gates_checks.inc").read_text()).splitlines()
     wanted = [line for line in block.splitlines() if line and not line.startswith("*")]
     assert all(line in deck for line in wanted)
     generated = ("compose expect_", "Vrst_n", "Vsleep", "Vcmp")
@@ -112,11 +113,15 @@ def test_bench_holds_the_rtl_expectations():
 
 def test_routed_bench_holds_the_sequence():
     block = gen.bench_block(gen.SEQUENCE, gen.expected_outputs(gen.SEQUENCE))
-    deck = (ROOT / "benches" / "ctrl_routed.sp").read_text().splitlines()
+    stimulus = (ROOT / "benches" / "ctrl_stimulus.inc").read_text().splitlines()
+    routed = (ROOT / "benches" / "ctrl_routed.sp").read_text().splitlines()
     sources = ("Vrst_n", "Rrst_n", "Vsleep", "Rsleep", "Vcmp", "Rcmp")
     wanted = [line for line in block.splitlines() if line.startswith(sources)]
     assert len(wanted) == 6
-    assert sorted(line for line in deck if line.startswith(sources)) == sorted(wanted)
+    assert sorted(line for line in stimulus if line.startswith(sources)) == sorted(wanted)
+    # the routed bench drives its pins from the shared file, with no sources of its own
+    assert '.include "ctrl_stimulus.inc"' in routed
+    assert not [line for line in routed if line.startswith(sources)]
 
 
 def test_rtl_rows_known():
