@@ -18,7 +18,9 @@ a third switch turns the periphery rail off in sleep.
 Every figure in this datasheet names the run that made it and whether it comes from the
 real-number model, the schematic or the extracted tile. "CI run" is ``bash .ci/run`` on a clean
 clone of the commit "Pending reasons of the transient stops and the reset in sleep after the
-fourth bisection" (2026-12-23, empty HOME, 66 minutes), in which the macro's
+fourth bisection" (2026-12-23, empty HOME, 66 minutes; the CI run of the later commit "Control
+benches: supply, clock, inputs and loads in one shared ctrl_stimulus.inc, ..." gave identical
+figures), in which the macro's
 array is the schematic array (far column and far row as transistor cells). The figures of the
 model, the logic and the flow were taken first with ``signoff sim`` on the commits that added
 them and read the same in the CI run.

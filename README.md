@@ -54,7 +54,11 @@ pending list, all three planted faults caught) and SIGNOFF PASS for the tile
 and the `ctrl_routed` bench; every row that it shares with the CI run before it (on the commit
 "Routed control block without port buffers and with a buf_16 clock tree, its transistor bench
 and delay row; 27 ns in the macro decks recorded") gave the same figure, except sleep and the
-routed block's delay, which those changes moved. Every figure below is from that run unless a row says otherwise. The
+routed block's delay, which those changes moved. A later CI run, on the commit "Control
+benches: supply, clock, inputs and loads in one shared ctrl_stimulus.inc, which the routed
+bench now includes instead of a copy; the generator tests read it (ctrl_gates and ctrl_routed
+at tt: 200 checks, 0 errors each)" (started 22:43 UTC, 69 minutes, exit 0), gave the same
+verdicts and the same figure for every row; its table of values is identical to this run's. Every figure below is from that run unless a row says otherwise. The
 macro's rows are judged on the schematic array (the far column and far row as transistor
 cells, section 1), with fixed seeds 1 to 30 for the mismatch rows; only the tile's own row
 runs on the extracted tile.
