@@ -347,6 +347,19 @@ Each was checked against the design and the benches; the table keeps those that 
        model's decks set reltol 1e-4 themselves.
      - The reproducers, run outside CI; the run of ``.ci/run`` named in the
        README for the setting; pending row ``transient_stops``.
+   * - R35
+     - The calibration still calibrates nothing: the search ends at code 0
+       with SAT set, and the reference sits 20 to 35 mV off the midpoint.
+     - serious
+     - Open. A reference sampled once a search onto the divider and held,
+       with a preset of the replica buffer's output and a latch after a
+       fixed delay, was built on a branch that did not land; in the read-margin bench
+       it held the reference within 5.8 mV at tt and 4.9 mV at ss_cold and
+       ended the search inside the range at ss_cold, but its compare stops
+       the wake deck at ss_cold and sf_cold (note on the held reference).
+     - Pending rows ``pistil:spec:reference_error``,
+       ``pistil:spec:trim_saturation``, ``pistil:spec:trim_spare_top`` and
+       ``pistil:spec:wake_saturation``; the branch's runs are in the note.
    * - R36
      - A reset taken in sleep drops PERB and ACTB together, so a captured
        READY and WEN that power up high can fire a write wordline into a
@@ -358,6 +371,21 @@ Each was checked against the design and the benches; the table keeps those that 
        on every node, and with it several decks stopped (note on the reset
        from sleep).
      - Pending row ``reset_in_sleep``; not in CI.
+   * - R38
+     - The latch decides on a buffer still leaving its precharge level.
+     - serious
+     - Open, with R35. On that branch the buffer's output is preset to half
+       supply and a latch takes its direction about 54 ns after the falling
+       edge at ss_cold; its decision lay within 0 to 15 mV of the DC trip at
+       five corners in a unit copy, and a wrong trial in the read-margin
+       bench lay at most 10.1 mV from the trip at ss_cold.
+     - Not on the main line (note on the held reference).
+   * - R39
+     - The compare ends on the edge that reads it.
+     - serious
+     - Open, with R35. On that branch the latch decides about 60 ns before the
+       edge at ss_cold and 117 ns at ff_hot in the read-margin bench.
+     - Not on the main line (note on the held reference).
    * - R40
      - The sleep figure leaves out the routed control block, which stays on
        VDD in sleep.
