@@ -91,14 +91,150 @@ def test_garbled_sweep_fails(text):
 
 
 # ------------------------------------------------------------------------------
+# Read path waveforms
+# ------------------------------------------------------------------------------
+
+VDD = 0.55
+GRID = np.arange(0.0, 1010e-9, 0.25e-9)
+FALLS = (126e-9, 376e-9, 626e-9, 876e-9)
+RISES = (251e-9, 501e-9, 751e-9, 1001e-9)
+
+
+def pulse(start, stop, low=0.0, high=VDD):
+    """Rises through half supply at start and falls through it at stop, 1 ns edges."""
+    return np.interp(GRID, [0, start - 0.5e-9, start + 0.5e-9, stop - 0.5e-9, stop + 0.5e-9, 1.0],
+                     [low, low, high, high, low, low])
+
+
+def steps(crossings_s, first):
+    """Starts at first and changes level through half supply at each time, 1 ns edges."""
+    points = [(0.0, first)]
+    level = first
+    for time in crossings_s:
+        points += [(time - 0.5e-9, level), (time + 0.5e-9, VDD - level)]
+        level = VDD - level
+    points.append((1.0, level))
+    return np.interp(GRID, *zip(*points))
+
+
+def read_waves(decode=(30, 30), replica=(40, 40), detect=(80, 80), strobe=(12, 12), latch=(20, 20),
+               address=(10, 10), dout_first=VDD):
+    """Waves of the access run with stage delays in ns for the two timed reads."""
+    ns = 1e-9
+    clock = steps(sorted(FALLS + RISES), VDD)
+    reads = (FALLS[2], FALLS[3])
+    ends = (RISES[2] + 3e-9, RISES[3] + 3e-9)
+    waves = {"v(clk)": clock}
+    waves["v(rwl63)"] = pulse(reads[0] + decode[0] * ns, ends[0])
+    waves["v(rwl62)"] = pulse(reads[1] + decode[1] * ns, ends[1])
+    waves["v(xrep.rwl)"] = pulse(reads[0] + replica[0] * ns, ends[0]) + pulse(reads[1] + replica[1] * ns, ends[1])
+    waves["v(xrep.det)"] = pulse(reads[0] + detect[0] * ns, ends[0]) + pulse(reads[1] + detect[1] * ns, ends[1])
+    strobes = [reads[index] + (detect[index] + strobe[index]) * ns for index in (0, 1)]
+    waves["v(strobe)"] = pulse(strobes[0], ends[0]) + pulse(strobes[1], ends[1])
+    waves["v(dout)"] = steps([strobes[index] + latch[index] * ns for index in (0, 1)], dout_first)
+    waves["v(a0q)"] = steps([RISES[1] + address[0] * ns, RISES[2] + address[1] * ns], 0.0)
+    return waves
+
+
+def wrdata_text(waves):
+    names = list(waves)
+    lines = [" time " + " ".join(names)]
+    for index, time in enumerate(GRID):
+        lines.append(f" {time:.10e} " + " ".join(f"{waves[name][index]:.10e}" for name in names))
+    return "\n".join(lines) + "\n"
+
+
+def timing(waves):
+    return model_fit.read_path_timing(GRID, waves, VDD)
+
+
+def test_read_path_known_answers():
+    found = timing(read_waves())
+    assert found["decode_ns"] == pytest.approx(30.0, abs=1e-6)
+    assert found["replica_wl_ns"] == pytest.approx(40.0, abs=1e-6)
+    assert found["strobe_ns"] == pytest.approx(12.0, abs=1e-6)
+    assert found["latch_ns"] == pytest.approx(20.0, abs=1e-6)
+    assert found["access_transistor_ns"] == pytest.approx(112.0, abs=1e-6)
+    assert found["address_ns"] == pytest.approx(10.0, abs=1e-6)
+    assert set(found) == set(model_fit.READ_PATH_FIGURES)
+
+
+@pytest.mark.parametrize("first, second", [(20, 26), (26, 20)])
+def test_read_path_takes_the_worst_read(first, second):
+    found = timing(read_waves(decode=(first, second), latch=(first, second), address=(first / 2, second / 2)))
+    assert found["decode_ns"] == pytest.approx(26.0, abs=1e-6)
+    assert found["latch_ns"] == pytest.approx(26.0, abs=1e-6)
+    assert found["access_transistor_ns"] == pytest.approx(80.0 + 12.0 + 26.0, abs=1e-6)
+    assert found["address_ns"] == pytest.approx(13.0, abs=1e-6)
+
+
+def test_read_path_round_trip_through_wrdata():
+    times, waves = model_fit.parse_waves(wrdata_text(read_waves()), model_fit.ACCESS_WAVES)
+    assert model_fit.read_path_timing(times, waves, VDD)["access_transistor_ns"] == pytest.approx(112.0, abs=1e-6)
+
+
+def test_read_path_dout_in_the_wrong_direction_fails():
+    # DOUT low before the read of the row that holds 0, so it rises there
+    with pytest.raises(model_fit.FitError):
+        timing(read_waves(dout_first=0.0))
+
+
+def test_read_path_dout_before_the_strobe_fails():
+    with pytest.raises(model_fit.FitError):
+        timing(read_waves(latch=(-5, 20)))
+
+
+def test_read_path_dout_moving_twice_fails():
+    waves = read_waves()
+    waves["v(dout)"] = waves["v(dout)"] - pulse(FALLS[2] + 10e-9, FALLS[2] + 20e-9)
+    with pytest.raises(model_fit.FitError):
+        timing(waves)
+
+
+def test_read_path_missing_strobe_fails():
+    waves = read_waves()
+    waves["v(strobe)"] = np.zeros_like(GRID)
+    with pytest.raises(model_fit.FitError):
+        timing(waves)
+
+
+def test_crossing_edges_are_not_swapped():
+    wave = pulse(100e-9, 300e-9)
+    assert model_fit.crossings(GRID, wave, VDD / 2, "rise", 0, 1) == [pytest.approx(100e-9, abs=1e-15)]
+    assert model_fit.crossings(GRID, wave, VDD / 2, "fall", 0, 1) == [pytest.approx(300e-9, abs=1e-15)]
+    with pytest.raises(model_fit.FitError):
+        model_fit.crossings(GRID, wave, VDD / 2, "cross", 0, 1)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    " v(clk) v(dout)\n 0 0 0\n 1 0 0\n 2 0 0\n",
+    " time v(clk)\n 0 0\n 1 0\n 2 0\n",
+    " time v(clk) v(dout)\n 0 0 0\n 1 0\n 2 0 0\n",
+    " time v(clk) v(dout)\n 0 0 0\n 1 abc 0\n 2 0 0\n",
+    " time v(clk) v(dout)\n 0 0 0\n 2 0 0\n 1 0 0\n",
+    " time v(clk) v(dout)\n 0 0 0\n 1 nan 0\n 2 0 0\n",
+    " time v(clk) v(dout)\n 0 0 0\n 1 0 0\n",
+])
+def test_garbled_waves_fail(text):
+    with pytest.raises(model_fit.FitError):
+        model_fit.parse_waves(text, ("v(clk)", "v(dout)"))
+
+
+# ------------------------------------------------------------------------------
 # Fit
 # ------------------------------------------------------------------------------
 
-def fitted(dc_log=None, replica_log=None):
+READ_PATH = {"decode_ns": 32.0, "replica_wl_ns": 44.0, "strobe_ns": 12.5, "latch_ns": 21.0, "address_ns": 9.0,
+             "access_transistor_ns": 115.0}
+
+
+def fitted(dc_log=None, replica_log=None, read_path=None):
     dc_known, replica_known = known_logs()
     cell = (LEVELS, 1e-8 - 2e-6 * np.ones_like(LEVELS))
     replica = (LEVELS, np.full_like(LEVELS, -8e-6))
-    return model_fit.fit(0.55, 0.35, 0.0, dc_log or dc_known, replica_log or replica_known, cell, replica)
+    return model_fit.fit(0.55, 0.35, 0.0, dc_log or dc_known, replica_log or replica_known, cell, replica,
+                         READ_PATH if read_path is None else read_path)
 
 
 def test_fit_known_answers():
@@ -106,9 +242,29 @@ def test_fit_known_answers():
     assert params["replica_current_ua"] == pytest.approx(8.0, rel=1e-6)
     assert params["cell_current_ua"] == pytest.approx(1.99, rel=1e-6)
     assert params["rbl_high_mv"] == pytest.approx(550.0)
-    assert params["replica_wl_ns"] == pytest.approx(30.0)
     assert params["trip_mv_7"] == pytest.approx(250.0)
+    assert params["detect_mv"] == pytest.approx(50.0)
     assert set(params) == set(model_fit.PARAMETERS)
+
+
+def test_fit_takes_the_read_path_delays():
+    params = fitted()
+    assert params["decode_ns"] == pytest.approx(32.0)
+    assert params["replica_wl_ns"] == pytest.approx(44.0)
+    assert params["strobe_ns"] == pytest.approx(12.5)
+    assert params["latch_ns"] == pytest.approx(21.0)
+
+
+@pytest.mark.parametrize("name, value", [("latch_ns", None), ("decode_ns", 0.0), ("strobe_ns", -3.0),
+                                         ("replica_wl_ns", float("nan"))])
+def test_fit_bad_read_path_fails(name, value):
+    read_path = dict(READ_PATH)
+    if value is None:
+        del read_path[name]
+    else:
+        read_path[name] = value
+    with pytest.raises(model_fit.FitError):
+        fitted(read_path=read_path)
 
 
 def test_fit_missing_figure_fails():
@@ -127,7 +283,7 @@ def test_fit_failed_measure_fails():
 def test_fit_figure_printed_twice_fails():
     _, replica_known = known_logs()
     with pytest.raises(model_fit.FitError):
-        fitted(replica_log=replica_known + "latch_ns = 2.1e+01\n")
+        fitted(replica_log=replica_known + "detect_mv = 5.1e+01\n")
 
 
 # ------------------------------------------------------------------------------
