@@ -14,11 +14,11 @@
 //   ref_mv               mV    midpoint reference at the compare
 //   rbl_high_mv          mV    read bitline of a cell holding 1, at capture
 //   rbl_low_mv           mV    lowest level a cell holding 0 pulls its bitline to
-//   decode_ns            ns    falling clock edge to the far RWL at half supply
+//   decode_ns            ns    falling edge at the clock pin to the far RWL at half supply
 //   rbl_cap_ff           fF    read bitline capacitance of a column
 //   cell_current_ua      uA    read port current, from rbl_high_mv to the reset trip
 //   buffer_ns            ns    RBL at the trip point to the buffer output at half supply
-//   replica_wl_ns        ns    falling clock edge to the replica RWL at half supply
+//   replica_wl_ns        ns    falling edge at the clock pin to the replica RWL at half supply
 //   replica_cap_ff       fF    replica bitline capacitance
 //   replica_current_ua   uA    four replica read ports, from the supply to detect_mv
 //   detect_mv            mV    replica bitline level that trips the detector

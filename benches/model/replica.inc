@@ -1,10 +1,11 @@
 * ==============================================================================
-* replica.inc -- replica strobe and output flip-flop delays
+* replica.inc -- replica detector level and midpoint reference
 * ==============================================================================
-* The decoder's read path drives one selected wordline. Two read cycles of the replica on the macro's read clock, with the trim
-* at the reset code and CAL low, then one search cycle with CAL high. One
-* output flip-flop takes 1 and then 0 and drives DOUT through the kit NOR2,
-* and fifteen more load the strobe.
+* The decoder's read path drives one selected wordline. Two read cycles of
+* the replica on the macro's read clock, with the trim at the reset code and
+* CAL low, then one search cycle with CAL high. One output flip-flop takes 1
+* and then 0 and drives DOUT through the kit NOR2, and fifteen more load the
+* strobe.
 
 .options reltol=1e-4
 
@@ -98,32 +99,15 @@ set half_volts = "$&half_supply"
 
 tran 5n 750n 0 1n
 
-* second cycle, clock fall to strobe
-meas tran fall_s when v(clk)=$half_volts fall=2
-meas tran replica_wl_s when v(xrep.rwl)=$half_volts rise=2
-meas tran detect_s when v(xrep.det)=$half_volts rise=2
+* detector level in the second cycle
 meas tran detect_level find v(xrep.rbl) when v(xrep.det)=$half_volts rise=2
-meas tran strobe_s when v(strobe)=$half_volts rise=2
 meas tran replica_high find v(xrep.rbl) at=370n
-meas tran rwl_s when v(rwl1)=$half_volts rise=2
-let decode_ns = 1e9 * (rwl_s - fall_s)
-print decode_ns
-let replica_wl_ns = 1e9 * (replica_wl_s - fall_s)
 let detect_mv = 1000 * detect_level
 let replica_high_mv = 1000 * replica_high
-let strobe_ns = 1e9 * (strobe_s - detect_s)
-let replica_fall_ns = 1e9 * (detect_s - replica_wl_s)
-
-* strobe to DOUT, falling in cycle 1 and rising in cycle 2
-meas tran strobe1_s when v(strobe)=$half_volts rise=1
-meas tran dout_fall_s when v(dout)=$half_volts fall=1
-meas tran dout_rise_s when v(dout)=$half_volts rise=1 td=260n
-let latch_ns = 1e9 * max(dout_fall_s - strobe1_s, dout_rise_s - strobe_s)
 
 * midpoint reference at the capture of the search cycle
 meas tran reference find v(xrep.mid) when v(strobe)=$half_volts rise=3
 let ref_mv = 1000 * reference
-print ref_mv
-print replica_wl_ns detect_mv replica_high_mv strobe_ns replica_fall_ns latch_ns
+print detect_mv replica_high_mv ref_mv
 rusage all
 .endc

@@ -57,7 +57,7 @@ def simulate(name, header, netlist, folder):
     except spicelog.SpiceLogError as error:
         fail(f"{name} run: {error}")
     for line in text.splitlines():
-        if re.match(r"\s*Total analysis time", line):
+        if re.match(r"\s*(Total analysis time|Transient iterations =|Accepted timepoints|Rejected timepoints)", line):
             print(f"{name} run: {line.strip()}", file=sys.stderr)
     return text
 
@@ -101,20 +101,26 @@ def main():
     try:
         cell_sweep = model_fit.parse_sweep((folder / "cell_iv.txt").read_text(), "cell_iv.txt")
         replica_sweep = model_fit.parse_sweep((folder / "replica_iv.txt").read_text(), "replica_iv.txt")
-        params = model_fit.fit(vdd, vret, temp, logs["dc"], logs["replica"], cell_sweep, replica_sweep)
-        transistor = spicelog.require(spicelog.values(logs["access"]), model_fit.ACCESS_FIGURES)
+        times, waves = model_fit.parse_waves((folder / "access_waves.txt").read_text(), model_fit.ACCESS_WAVES,
+                                             "access_waves.txt")
+        read_path = model_fit.read_path_timing(times, waves, vdd)
+        params = model_fit.fit(vdd, vret, temp, logs["dc"], logs["replica"], cell_sweep, replica_sweep, read_path)
     except (OSError, model_fit.FitError, spicelog.SpiceLogError) as error:
         fail(f"fit: {error}")
     params_path = folder / "model_params.txt"
     model_fit.write_params(params, params_path)
 
     figures = run_model(params_path, folder)
-    transistor_ns = transistor["access_transistor_ns"][-1]
-    error_pct = model_fit.access_error_pct(figures["access_ns"], transistor_ns)
+    transistor_ns = read_path["access_transistor_ns"]
+    try:
+        error_pct = model_fit.access_error_pct(figures["access_ns"], transistor_ns)
+    except model_fit.FitError as error:
+        fail(f"agreement: {error}")
 
     for name in ("cell_current_ua", "rbl_cap_ff", "replica_current_ua", "replica_cap_ff", "detect_mv",
                  "replica_wl_ns", "strobe_ns", "latch_ns", "decode_ns", "ref_mv"):
         print(f"{name} = {params[name]:.6g}")
+    print(f"address_ns = {read_path['address_ns']:.6g}")
     for name in MODEL_FIGURES:
         print(f"{name} = {figures[name]:.6g}")
     print(f"access_transistor_ns = {transistor_ns:.6g}")
