@@ -66,14 +66,18 @@ def parse_sweep(text, name="sweep"):
 ACCESS_WAVES = ("v(clk)", "v(a0q)", "v(rwl62)", "v(rwl63)", "v(xrep.rwl)", "v(xrep.det)", "v(strobe)", "v(dout)")
 
 # timed reads: falling clock edge (s), the wordline read and DOUT's edge
-TIMED_READS = ((625e-9, "v(rwl63)", "fall"), (875e-9, "v(rwl62)", "rise"))
+TIMED_READS = ((375e-9, "v(rwl63)", "fall"), (625e-9, "v(rwl62)", "rise"))
 
 # captures of A0: rising clock edge (s) and the edge of the flip-flop's output
-ADDRESS_CAPTURES = ((500e-9, "rise"), (750e-9, "fall"))
+ADDRESS_CAPTURES = ((500e-9, "fall"), (750e-9, "rise"))
 
 # clock edges are searched this far either side of the times above
 EDGE_WINDOW_S = 20e-9
 PERIOD_S = 250e-9
+
+# A read is timed up to 25 ns before the next falling edge, as in the macro
+# access bench, so a DOUT edge after the rising edge still gives a figure.
+READ_WINDOW_S = 225e-9
 
 
 def parse_waves(text, names, name="waves"):
@@ -135,9 +139,11 @@ def read_path_timing(times, waves, vdd):
 
     for nominal, wordline, dout_edge in TIMED_READS:
         fall = edge_time(times, clock, half, "fall", nominal - EDGE_WINDOW_S, nominal + EDGE_WINDOW_S, "the clock")
-        end = edge_time(times, clock, half, "rise", fall, fall + PERIOD_S, "the clock")
+        end = fall + READ_WINDOW_S
+        if times[-1] < end:
+            raise FitError(f"the run ends before the read from {fall * 1e9:.1f} ns is over")
 
-        # DOUT must move exactly once, in its own direction, before the read ends
+        # DOUT must move exactly once, in its own direction, within the read
         moves = {edge: crossings(times, waves["v(dout)"], half, edge, fall, end) for edge in ("rise", "fall")}
         if len(moves[dout_edge]) != 1 or len(moves["rise"]) + len(moves["fall"]) != 1:
             raise FitError(f"DOUT did not {dout_edge} exactly once in the read from {fall * 1e9:.1f} ns")
@@ -159,8 +165,7 @@ def read_path_timing(times, waves, vdd):
     # the address must be at the decoder before the falling edge that reads it
     for nominal, edge in ADDRESS_CAPTURES:
         rise = edge_time(times, clock, half, "rise", nominal - EDGE_WINDOW_S, nominal + EDGE_WINDOW_S, "the clock")
-        fall = edge_time(times, clock, half, "fall", rise, rise + PERIOD_S, "the clock")
-        address = edge_time(times, waves["v(a0q)"], half, edge, rise, fall, "A0's flip-flop")
+        address = edge_time(times, waves["v(a0q)"], half, edge, rise, rise + PERIOD_S / 2, "A0's flip-flop")
         stages["address_ns"].append(address - rise)
 
     return {name: 1e9 * max(values) for name, values in stages.items()}
