@@ -66,10 +66,10 @@ def parse_sweep(text, name="sweep"):
 ACCESS_WAVES = ("v(clk)", "v(a0q)", "v(rwl62)", "v(rwl63)", "v(xrep.rwl)", "v(xrep.det)", "v(strobe)", "v(dout)")
 
 # timed reads: falling clock edge (s), the wordline read and DOUT's edge
-TIMED_READS = ((375e-9, "v(rwl63)", "fall"), (625e-9, "v(rwl62)", "rise"))
+TIMED_READS = ((625e-9, "v(rwl63)", "fall"), (875e-9, "v(rwl62)", "rise"))
 
 # captures of A0: rising clock edge (s) and the edge of the flip-flop's output
-ADDRESS_CAPTURES = ((500e-9, "fall"), (750e-9, "rise"))
+ADDRESS_CAPTURES = ((500e-9, "rise"), (750e-9, "fall"))
 
 # clock edges are searched this far either side of the times above
 EDGE_WINDOW_S = 20e-9

@@ -95,7 +95,7 @@ def test_garbled_sweep_fails(text):
 # ------------------------------------------------------------------------------
 
 VDD = 0.55
-GRID = np.arange(0.0, 1010e-9, 0.25e-9)
+GRID = np.arange(0.0, 1110e-9, 0.25e-9)
 FALLS = (126e-9, 376e-9, 626e-9, 876e-9)
 RISES = (251e-9, 501e-9, 751e-9, 1001e-9)
 
@@ -122,8 +122,8 @@ def read_waves(decode=(30, 30), replica=(40, 40), detect=(80, 80), strobe=(12, 1
     """Waves of the access run with stage delays in ns for the two timed reads."""
     ns = 1e-9
     clock = steps(sorted(FALLS + RISES), VDD)
-    reads = (FALLS[1], FALLS[2])
-    ends = (RISES[1] + 3e-9, RISES[2] + 3e-9)
+    reads = (FALLS[2], FALLS[3])
+    ends = (RISES[2] + 3e-9, RISES[3] + 3e-9)
     waves = {"v(clk)": clock}
     waves["v(rwl63)"] = pulse(reads[0] + decode[0] * ns, ends[0])
     waves["v(rwl62)"] = pulse(reads[1] + decode[1] * ns, ends[1])
@@ -132,7 +132,7 @@ def read_waves(decode=(30, 30), replica=(40, 40), detect=(80, 80), strobe=(12, 1
     strobes = [reads[index] + (detect[index] + strobe[index]) * ns for index in (0, 1)]
     waves["v(strobe)"] = pulse(strobes[0], ends[0]) + pulse(strobes[1], ends[1])
     waves["v(dout)"] = steps([strobes[index] + latch[index] * ns for index in (0, 1)], dout_first)
-    waves["v(a0q)"] = steps([RISES[1] + address[0] * ns, RISES[2] + address[1] * ns], VDD)
+    waves["v(a0q)"] = steps([RISES[1] + address[0] * ns, RISES[2] + address[1] * ns], 0.0)
     return waves
 
 
@@ -176,7 +176,7 @@ def test_read_path_dout_after_the_rising_edge_is_timed():
 
 def test_read_path_run_ending_inside_a_read_fails():
     waves = read_waves()
-    short = GRID < 800e-9
+    short = GRID < 1050e-9
     with pytest.raises(model_fit.FitError):
         model_fit.read_path_timing(GRID[short], {name: wave[short] for name, wave in waves.items()}, VDD)
 
@@ -199,7 +199,7 @@ def test_read_path_dout_before_the_strobe_fails():
 
 def test_read_path_dout_moving_twice_fails():
     waves = read_waves()
-    waves["v(dout)"] = waves["v(dout)"] - pulse(FALLS[1] + 10e-9, FALLS[1] + 20e-9)
+    waves["v(dout)"] = waves["v(dout)"] - pulse(FALLS[2] + 10e-9, FALLS[2] + 20e-9)
     with pytest.raises(model_fit.FitError):
         timing(waves)
 

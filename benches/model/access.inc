@@ -53,10 +53,12 @@ Rclk clk_src clk 2k
 Xclk_b clki clk  vddp 0 sg13g2_buf_2
 Xclk_i clkb clki vddp 0 sg13g2_inv_1
 
-* address pins, rows 63, 62 and 63 captured at 250, 500 and 750 ns
+* address pins, rows 62, 63 and 62 captured at 250, 500 and 750 ns
 * A0 changes 5 ns after the rising edge before its capture, as in the
-* macro access bench.
-VA0 a0_src 0 pwl(0 {vdd} 255n {vdd} 257n 0 505n 0 507n {vdd})
+* macro access bench. The first cycle reads the row that the operating
+* point leaves in the flip-flops, and row 62 then sets DOUT high before the
+* timed reads.
+VA0 a0_src 0 pwl(0 0 255n 0 257n {vdd} 505n {vdd} 507n 0)
 RA0 a0_src a0 2k
 VA1 a1_src 0 {vdd}
 RA1 a1_src a1 2k
@@ -174,16 +176,6 @@ Xsl15 0 strobe sq15 vddp 0 outlatch
 * initial state, inverse checkerboard in the cells
 .include "../../netlists/column_ic.inc"
 
-* address flip-flops at row 62, which holds 1
-* The read in the first cycle then leaves DOUT high for the timed read of
-* row 63. With .ic on these nodes the operating point failed at ss_cold.
-.nodeset v(xin_a0.m)=0     v(xin_a0.mb)={vdd} v(xin_a0.sb)={vdd} v(a0q)=0
-.nodeset v(xin_a1.m)={vdd} v(xin_a1.mb)=0     v(xin_a1.sb)=0     v(a1q)={vdd}
-.nodeset v(xin_a2.m)={vdd} v(xin_a2.mb)=0     v(xin_a2.sb)=0     v(a2q)={vdd}
-.nodeset v(xin_a3.m)={vdd} v(xin_a3.mb)=0     v(xin_a3.sb)=0     v(a3q)={vdd}
-.nodeset v(xin_a4.m)={vdd} v(xin_a4.mb)=0     v(xin_a4.sb)=0     v(a4q)={vdd}
-.nodeset v(xin_a5.m)={vdd} v(xin_a5.mb)=0     v(xin_a5.sb)=0     v(a5q)={vdd}
-
 .save v(clk) v(a0q) v(rwl62) v(rwl63) v(xrep.rwl) v(xrep.det) v(xrep.rbl) v(strobe) v(q) v(dout) v(vddp)
 
 .control
@@ -194,7 +186,7 @@ optran 1 1 1 0 10u 0
 * with "timestep too small" at node "vdd" (note on the model's read path).
 * The run goes on to 225 ns after the last timed falling edge, so a late
 * DOUT edge is still seen.
-tran 5n 860n 0 1n
+tran 5n 1105n 0 1n
 
 set wr_singlescale
 set wr_vecnames
