@@ -182,11 +182,11 @@ Xsl15 0 strobe sq15 vddp 0 outlatch
 set num_threads=1
 optran 1 1 1 0 10u 0
 
-* A step of at most 1 ns, because with none the run stopped at ss_cold
-* with "timestep too small" at node "vdd" (note on the model's read path).
-* The run goes on to 225 ns after the last timed falling edge, so a late
-* DOUT edge is still seen.
-tran 5n 1105n 0 1n
+* A step of at most 0.5 ns, because the run stopped with "timestep too
+* small" at node "vdd" at ss_cold with a step of 5 ns and at ff_hot with
+* 1 ns (note on the model's read path). The run goes on to 225 ns after the
+* last timed falling edge, so a late DOUT edge is still seen.
+tran 5n 1105n 0 0.5n
 
 set wr_singlescale
 set wr_vecnames

@@ -4,8 +4,6 @@
 
 .include "../../netlists/column4.sp"
 
-.options reltol=1e-4
-
 Vdd  vdd  0 {vdd}
 Vret vret 0 {vret}
 Vhalf vhalf 0 {vret/2}

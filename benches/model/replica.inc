@@ -7,6 +7,9 @@
 * and then 0 and drives DOUT through the kit NOR2, and fifteen more load the
 * strobe.
 
+* The detector level is read off the falling replica bitline, so the run
+* keeps reltol 1e-4 and a step of at most 1 ns. With the configuration's
+* 5e-4 and a 5 ns step it came out 7 mV higher at tt and 10 mV at ss_cold.
 .options reltol=1e-4
 
 Vdd_src vdd_src 0 {vdd}
