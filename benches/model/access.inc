@@ -176,6 +176,12 @@ Xsl15 0 strobe sq15 vddp 0 outlatch
 * initial state, inverse checkerboard in the cells
 .include "../../netlists/column_ic.inc"
 
+* A 1 TOhm shunt on every node, because at tt the operating point needed
+* source stepping and the run then stopped at 36 ns with "timestep too
+* small" at node "vdd". With it the operating point converges in dynamic
+* gmin stepping and the run goes through (note on the model's read path).
+.options rshunt=1e12
+
 .save v(clk) v(a0q) v(rwl62) v(rwl63) v(xrep.rwl) v(xrep.det) v(xrep.rbl) v(strobe) v(q) v(dout) v(vddp)
 
 .control
