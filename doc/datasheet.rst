@@ -202,9 +202,9 @@ the least of 30 fixed-seed samples at each corner.
      - schematic, CI run
    * - Model against transistors on access
      - at most 15 %
-     - 6.4 %
+     - 5.3 %
      - ff_hot
-     - model, CI run
+     - model against the read path on transistors, ``signoff sim`` (section 5.2)
    * - Operation at 0.5 V (stretch)
      - 0 bit errors
      - 0
@@ -237,44 +237,76 @@ hold SNM and the read margin are the least of 30 samples.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 18 18 16 16 16
+   :widths: 20 20 20 20 20
 
    * - Corner
      - Store and return errors
      - Wake first read
      - Read margin
      - Hold SNM
-     - Model access
    * - tt
      - 0
      - 1.616 us
      - 227.3 mV
      - 103.1 mV
-     - 20.0 ns
    * - ss_cold
      - 0
      - 1.679 us
      - 177.0 mV
      - 117.6 mV
-     - 101.0 ns
    * - ff_hot
      - 0
      - 1.606 us
      - 175.4 mV
      - 97.5 mV
-     - 8.2 ns
    * - sf_cold
      - 0
      - 1.637 us
      - 163.6 mV
      - 118.6 mV
-     - 43.1 ns
    * - fs_hot
      - 0
      - 1.619 us
      - 205.5 mV
      - 71.6 mV
-     - 24.5 ns
+
+The model's read access is given below beside its transistor reference, the model bench's
+run of the read path from the clock pin through the clock buffer, the input flip-flops, the
+decoder and the header to the far row, the replica strobe and DOUT (``signoff sim
+signoff/pistil.toml model --corner C`` on the commit "Model access run: a 1 TOhm shunt on every
+node (at tt the operating point needed source stepping and the run stopped at 36 ns without
+it)"). The error is the model's distance from that run. At ss_cold the model gives 108.45 ns
+and the macro's access bench 115.374 ns for the last of sixteen DOUT bits (schematic, CI run
+of the commit "README and datasheet: the CI run of the shared-stimulus commit").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - Model access
+     - Read path on transistors
+     - Model error
+   * - tt
+     - 21.39 ns
+     - 22.54 ns
+     - 5.1 %
+   * - ss_cold
+     - 108.45 ns
+     - 112.43 ns
+     - 3.5 %
+   * - ff_hot
+     - 8.55 ns
+     - 9.03 ns
+     - 5.3 %
+   * - sf_cold
+     - 46.49 ns
+     - 48.24 ns
+     - 3.6 %
+   * - fs_hot
+     - 26.10 ns
+     - 27.53 ns
+     - 5.2 %
 
 The hold butterfly of the nominal cell at VRET is shown below at the five corners
 (``doc/plots/butterfly.png``, drawn by ``tools/plot_butterfly.py`` from ``signoff sim
@@ -284,9 +316,11 @@ signoff/pistil.toml retain --corner C --samples 0``, schematic).
 
 The read access against supply is shown below (``doc/plots/access.png``, drawn by
 ``tools/plot_access.py`` from ``signoff sim signoff/pistil.toml model --corner C --at
-vdd=0.55,0.60,0.65``). The transistor curve is the model bench's own run of the column parts,
-which reads one row of one column and leaves out the input flip-flops, the rest of the
-decoder and the other columns, so it lies below the whole-macro figure.
+vdd=0.55,0.60,0.65``). It was drawn before the model bench took the read path from the clock
+pin, and its transistor curve is the bench's earlier reference, the column parts of the
+read-margin bench at one row, which leaves out the input flip-flops, the rest of the decoder
+and the header and lies below the read path (112.43 against 106.0 ns at ss_cold). It has not
+been drawn again.
 
 .. image:: plots/access.png
 

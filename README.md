@@ -187,8 +187,8 @@ replica access-length fault" and the commit before it).
 
 | Row | Limit | Figure (worst) | Where | Source |
 |---|---|---|---|---|
-| model_access: model against transistors on access | at most 15 % | 4.7 to 6.4 % (tt 6.0, ss_cold 4.7, ff_hot 6.4, sf_cold 5.9, fs_hot 6.1) | ff_hot | model against the column parts on transistors |
-| model_access_slow (own row): the model's read access | at most 120 ns | 101.0 ns | ss_cold | model |
+| model_access: model against transistors on access | at most 15 % | 3.5 to 5.3 % (tt 5.1, ss_cold 3.5, ff_hot 5.3, sf_cold 3.6, fs_hot 5.2) | ff_hot | model against the read path from the clock pin on transistors, `signoff sim signoff/pistil.toml model --corner C` at each corner on the commit "Model access run: a 1 TOhm shunt on every node (at tt the operating point needed source stepping and the run stopped at 36 ns without it)" |
+| model_access_slow (own row): the model's read access | at most 120 ns | 108.45 ns | ss_cold | model, `signoff sim signoff/pistil.toml model --corner ss_cold` on the same commit |
 | logic_bench: wake, search at and beyond both ends, sleep during wake, reset during sleep | 0 failures | 0 in 22 cases | | logic around the model |
 | logic_reset: Icarus reset test | 0 unknown outputs | 0 | | logic |
 | flow_routing, flow_setup, flow_hold, flow_derate | 0; at least 0 ns; at least 0 ns; at least 5 % | 0; 198.24 ns; 0.111 ns; 5 % | hold at the fast Liberty corner | routed control block |
@@ -199,13 +199,20 @@ replica access-length fault" and the commit before it).
 
 The model's access is the replica's wordline delay, the replica bitline's fall to its detector
 level at the fitted current, and the strobe and latch delays. Its transistor reference is the
-model bench's own run of the column parts of the read-margin bench at the reset code, which
-reads one row of one column and leaves out the input flip-flops, the rest of the decoder and
-the other columns; at ss_cold it reads 106.0 ns against 115.4 ns for the last of sixteen bits in
-the whole-macro access bench. The flow's Liberty corners are the kit's slow (1.08 V, 125 C) and
-fast (1.32 V, -40 C) views, far above the macro's supply, which is why the synthesized netlist
-also runs on transistors at the macro's five corners. The flow leaves the ports unbuffered
-and builds its two-stage clock tree from sg13g2_buf_1, the size that leaks least in sleep
+model bench's own run of the read path from the clock pin. The pin's 2 kOhm source drives the
+macro's clock buffer with all 25 input flip-flops, the whole decoder with every wordline's load
+and the header, and the far rows of one column feed its read buffer, the output flip-flop
+closed by the replica strobe and DOUT. The decoder, replica wordline, strobe and latch delays
+are fitted from that run, the worst of a falling and a rising read, each timed from the falling
+edge at the pin to DOUT at half supply. The control block (its outputs held by kit inverters,
+trim at the reset code) and the other fifteen columns are left out (note on the model's read
+path). At ss_cold the run reads 112.43 ns and the model 108.45 ns, against 115.374 ns for the
+last of sixteen bits in the whole-macro access bench (CI run of the commit "README and
+datasheet: the CI run of the shared-stimulus commit"). The flow's Liberty corners are the kit's
+slow (1.08 V, 125 C) and fast (1.32 V, -40 C) views, far above the macro's supply, which is why
+the synthesized netlist also runs on transistors at the macro's five corners. The flow leaves
+the ports unbuffered and builds its two-stage clock tree from sg13g2_buf_1, the size that
+leaks least in sleep
 (note on the control clock tree). `make all` runs the flow whenever the logic or the flow's
 set-up is newer than its final netlist and writes the routed netlist
 (`netlists/ctrl_routed.sp`) from it on every build. The `ctrl_routed` bench runs that netlist
