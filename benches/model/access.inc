@@ -17,15 +17,15 @@ Rret     vret_src vret 10
 * control outputs through kit inverters, as the control block drives them
 * The sources are the inverted levels: array and periphery on VDD, the
 * retention header off, trim at the reset code 4, CAL low, DOUT enabled.
-Vactb_b actb_b 0 {vdd}
-Vretb_b retb_b 0 0
-Vperb_b perb_b 0 {vdd}
-Vt0_b   t0_b   0 {vdd}
-Vt1_b   t1_b   0 {vdd}
-Vt2_b   t2_b   0 0
-Vcal_b  cal_b  0 {vdd}
+Vactb_b  actb_b  0 {vdd}
+Vretb_b  retb_b  0 0
+Vperb_b  perb_b  0 {vdd}
+Vt0_b    t0_b    0 {vdd}
+Vt1_b    t1_b    0 {vdd}
+Vt2_b    t2_b    0 0
+Vcal_b   cal_b   0 {vdd}
 Vouten_b outen_b 0 0
-Vready  ready  0 {vdd}
+Vready   ready   0 {vdd}
 Xactb  actb  actb_b  vdd 0 sg13g2_inv_1
 Xretb  retb  retb_b  vdd 0 sg13g2_inv_1
 Xperb  perb  perb_b  vdd 0 sg13g2_inv_1
