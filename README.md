@@ -225,8 +225,9 @@ clock-to-output and on the control delay in the macro decks).
 
 Two more planted faults came with these parts. The replica's access devices drawn at 0.15 um
 instead of 0.25 um (`tests/faults/replica_access_length.patch`) move the model's access at
-ss_cold to 122.4 ns, over the specification's 120 ns (model bench on a patched copy, by
-`signoff sim`). The
+ss_cold to 129.55 ns, over the specification's 120 ns (model bench on a patched copy of the
+commit "Model access run: a 1 TOhm shunt on every node", by `signoff sim`; 122.4 ns with the
+earlier reference of one row of one column). The
 search's second step writing its code in reverse bit order (`tests/faults/search_bit_order.patch`)
 gives 176 failures in the logic bench.
 

@@ -1,5 +1,9 @@
 # Real-number model and its bench
 
+The transistor reference described here, one row of one column, was replaced by the whole
+read path from the clock pin (note on the model's read path). The figures below are those of
+the first reference and are kept as its record.
+
 ## 1 Model
 
 `model/pistil_model.sv` models the macro around the real control logic (`pistil_ctrl`, instance

@@ -46,3 +46,30 @@ drawn cell itself, so a tile nested in the array needs its flat names in the `.i
 and state-check lines. And the drawn cell's wiring (6.5 fF of RWL, 4.1 fF of WWL and 1.5 fF of
 RBL a cell) would put 104 fF on each RWL of the tile against 9.6 fF in the schematic array,
 which the replica wordline's 10 fF load no longer matches.
+
+## 4 Writing first instead of holding the cells
+
+Review R41 asks that only the words a bench reads before writing them be set by `.ic`, and
+that a bench which writes first check its storage pairs after the write pass. Both macro
+benches write every row before reading it (store_return writes rows 48 to 63, access rows 62
+and 63), so on the branch tile-macro the generator set no cell by `.ic`, kept the `.ic` of
+the flip-flops, and wrote a check of every written cell 100 ns after the last write's edge.
+The array was the tile as drawn then (13.2 um x 5.61 um cell) in rows 48 to 63 and the far
+column below it. Each row is one run at the bench's own tolerance; the first two by
+`signoff sim`, the others by ngspice on copies of the decks it wrote:
+
+| Attempt | Deck and corner | Result |
+|---|---|---|
+| no cell `.ic`, flip-flops held | access, ss_cold | operating point in dynamic gmin stepping (882 iterations); 32 written cells right (100 %); row 63 read as ones in all sixteen bits, because the strobe came before the buffers switched with the drawn cell's wordline wiring (review R33); 641 s against 413 s without the tile |
+| no cell `.ic`, flip-flops held | store_return, tt | dynamic gmin, true gmin and source stepping failed (about 5 minutes); no run |
+| `.nodeset` on every cell, flip-flops held | store_return, tt, operating point only | dynamic gmin, true gmin and source stepping failed, 445 s |
+| no `.ic` at all | store_return, tt, operating point only | dynamic and true gmin stepping failed with singular matrices at tile cell nodes (`xr9c15_qb`, `xr14c12_q`), 114 s |
+| supplies ramped from 0 V in 100 ns, no `.ic` | access, ss_cold | operating point at once; stop at 0.358 us, "timestep too small", cause unrecorded |
+| the same with a 20 ns ramp | access, ss_cold | stop at 2.738 us, in the last read, cause unrecorded, 518 s |
+
+Without held nodes each of the 304 symmetric cells has its metastable point as a solution, and
+gmin and source stepping meet singular matrices where the cells turn bistable, which is why
+holding the cells was tried first. Starting from 0 V removes the operating point but brings
+the transient stops of the note on the bisection of the transient stops. The macro's array
+therefore stays on the schematic arrangement, the cells of the macro benches stay set by
+`.ic`, and the tile stays on the open list.

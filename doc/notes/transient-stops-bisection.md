@@ -173,6 +173,33 @@ stopped, at 1.40314 us; the store_return reproducer at ff_hot ran through (26 s)
 CI configuration the whole wake deck stopped at tt at 275.578 ns and at ss_cold at 1.92134 us,
 and its operating point failed at sf_cold. The change was dropped.
 
+### Eighth attempt: a read-margin stop cut to one trial
+
+Sizing the replica's wire loads from the generator's estimates (9.6 fF on its wordline and
+102.4 fF on its bitline, in place of the fixed 10 fF and 100 fF) made 2 of 30 read-margin runs
+at tt and 1 of 30 at tt and 0.55 V stop at `xcol.xr0.q` (`signoff sim` on the branch
+tile-macro, not merged). Sample 20 stops in the third trial of the search (code 1) at 143.355 ns, and a
+deck with that trial alone (`tran 5n 250n 0 1n`, the trim sources at code 1, CAL high) stops
+at the same instant in 1.5 s. The stop falls as the replica's detector switches (its input
+falls from 0.11 V to 0.03 V and the next stage from 0.60 V to 0.14 V within the last 3 ns),
+while the named cell node sits at 0.6 V with both of its rails quiet. Each row is one run of
+the one-trial deck with the single change in the first column:
+
+| Change | Result |
+|---|---|
+| none | stop at 143.355 ns, 205 accepted and 45 rejected timepoints |
+| stop time 150 ns in place of 250 ns | runs through |
+| the trial after the two before it, as in the bench | stop at 143.355 ns |
+| `vntol=1e-5`, `abstol=1e-10`, `gmin=1e-10` or `rshunt=1e12` | runs through, 324 and 37 |
+| `method=trap` | runs through, 295 and 20 |
+| `maxord=1` | runs through, 559 and 262 |
+| `chgtol=1e-16` | runs through, 537 and 129 |
+| replica loads back at 10 fF and 100 fF (whole sample) | runs through |
+
+Every change tried removes this stop, including the stop time, which only moves the steps
+the transient takes. The stop therefore depends on the exact sequence of steps rather than
+on a node or device that the changes mend, as the other seven attempts found.
+
 ## 3 Cause
 
 Not found. The results rule out the matrix solver (SPARSE stops at the same instant) and do
@@ -190,7 +217,7 @@ does not have.
 
 ## 4 Status
 
-Seven recorded attempts did not find the cause of the transient stops; the sixth tied one stop to the input flip-flops' master opening onto the weak delay stack, but its circuit change moved the stops and cost operating points elsewhere. Every setting tried
+Eight recorded attempts did not find the cause of the transient stops; the sixth tied one stop to the input flip-flops' master opening onto the weak delay stack, but its circuit change moved the stops and cost operating points elsewhere. Every setting tried
 moves the stops between decks and corners instead of removing them. The shunt mends the
 operating point of the R36 reset state, but with that reset state it brought stops into
 store_return, access and the control gate bench. A tolerance of 1e-4 carried wake through at
