@@ -257,9 +257,10 @@ each finding in the same form as above.
        macro's array its 256 cells, each held by ``.ic``, kept the operating
        point in gmin stepping past the bench's time limit, and three attempts
        did not mend it (note on the tile in the macro), so the macro runs
-       still use the schematic array.
+       still use the schematic array. Six more attempts with the cells
+       written before they are read (R41) did not give a run either.
      - ``signoff/tile.toml`` (``tile_rw`` at five corners on the extracted
-       tile); macro run pending.
+       tile); macro run pending (``tile16_macro``).
    * - R26
      - At ss_cold the input flip-flops take the next cycle's inputs, so
        every operation runs one cycle early.
@@ -371,6 +372,20 @@ Each was checked against the design and the benches; the table keeps those that 
        on every node, and with it several decks stopped (note on the reset
        from sleep).
      - Pending row ``reset_in_sleep``; not in CI.
+   * - R37
+     - The model is compared with one row of one column, not the whole
+       read path.
+     - minor
+     - The model bench's access run starts at the clock pin and runs through
+       the clock buffer, the input flip-flops, the whole decoder with every
+       wordline's load, the header, the far row of one column, the replica
+       strobe and the DOUT gate; the decode, replica wordline, strobe and
+       latch delays are fitted from it. Its reference at ss_cold is
+       112.43 ns against 115.374 ns in the macro's access bench, and the
+       model's 108.45 ns is 3.5 % from it (3.5 to 5.3 % at the five
+       corners).
+     - Rows ``model_access`` and ``model_access_slow``; note on the model's
+       read path.
    * - R38
      - The latch decides on a buffer still leaving its precharge level.
      - serious
@@ -404,6 +419,17 @@ Each was checked against the design and the benches; the table keeps those that 
        33 ns delay both stopped the wake deck (pending
        ``pistil:spec:ctrl_routed_delay``; note on the control delay in the
        macro decks).
+   * - R41
+     - The longest run has no bounded operating point with the tile.
+     - serious
+     - Open. With the cells written before they are read and checked after
+       the write pass, the access run at ss_cold found its operating point
+       in dynamic gmin stepping, but store_return's failed at tt with no
+       cell held, with ``.nodeset`` and with no ``.ic`` at all, and a start
+       from 0 V stopped the access run with "timestep too small". The macro
+       benches keep the schematic array and their cells set by ``.ic``.
+     - Pending row ``tile16_macro``; note on the tile in the macro,
+       section 4.
    * - R42
      - The wake deck has no ``optran`` line, so a failed operating point
        falls back to a transient one that ignores ``.ic``.
