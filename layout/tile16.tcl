@@ -15,180 +15,156 @@ proc square {layer x y half} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# vertical wire with room for the end caps of its vias
-proc wire {layer x y1 y2} {
-    set low  [expr {min($y1, $y2) - 0.145}]
-    set high [expr {max($y1, $y2) + 0.145}]
-    if {$high - $low < 0.8} {set high [expr {$low + 0.8}]}
-    rect $layer [expr {$x - 0.1}] $low [expr {$x + 0.1}] $high
-}
-
-proc track {layer y x1 x2} {
-    rect $layer [expr {$x1 - 0.145}] [expr {$y - 0.1}] [expr {$x2 + 0.145}] [expr {$y + 0.1}]
+proc paint_all {layer shapes} {
+    foreach shape $shapes {rect $layer {*}$shape}
 }
 
 # ------------------------------------------------------------------------------
 # Floor plan
 # ------------------------------------------------------------------------------
-# One row of devices, pad contacts on y = 0 and gate contacts above them.
-# Metal3 tracks below the row carry the pad nets, those above the gate nets,
-# and Metal2 runs the columns, the supply straps and every stub between them.
+# Wordlines run across the cell on Metal2, bitlines and supply straps along it
+# on Metal3. Rows are mirrored in y, so pairs share the VSS rail with its
+# substrate tie (y = 0) and the n-well with the VDDM rail (y = height); columns
+# are mirrored in x, so pairs share the VSS strap (x = 0) and the well tie
+# with the VNW strap (x = width).
 
-set width  13.2
-set bottom -2.85
-set top     2.76
-set height [expr {$top - $bottom}]
+set width  4.99
+set height 2.48
 
-array set level {
-    WWL 1.25  RWL 1.67  q.g 2.09  qb.g 2.51
-    q   -0.75  qb -1.17  x  -1.59  VDDM -2.01  VNW -2.43  VSS -2.85
-}
-set pad_via  -0.30
-set gate_via  0.80
-set well_edge 8.75
+# Metal3 columns
+set columns {VSS 0 WBL 0.60 VDDM 1.40 WBLB 2.10 RBL 3.50 VGC 4.20 VNW 4.99}
 
-# generator geometry of each size: pad half pitch, pad centre y, gate contact y
-array set geometry {
-    nmos/0.3/0.13  {0.255 -0.095 0.275}
-    nmos/0.2/0.18  {0.31  -0.12  0.25}
-    nmos/0.5/0.25  {0.315 -0.095 0.375}
-    pmos/0.15/0.5  {0.47  -0.1   0.205}
-    pmos/0.15/0.25 {0.345 -0.135 0.235}
-}
+# Metal2 tracks, centre y
+array set track {WWL 0.43 RWL 1.29}
 
-# Each strip is one diffusion whose neighbouring devices share their pad, so
-# the pull-downs share VSS, the pull-ups VDDM and the read stack x and y.
-# name, type, W, L, x of the first pad, nets along the strip
-set strips {
-    wa_q  nmos 0.2  0.18  0.95 {WBL WWL q}
-    pd    nmos 0.3  0.13  2.47 {q qb VSS q qb}
-    wa_qb nmos 0.2  0.18  4.39 {qb WWL WBLB}
-    read  nmos 0.5  0.25  6.40 {RBL RWL x qb y RWL VGC}
-    rk    pmos 0.15 0.25  9.25 {x RWL VDDM}
-    pu    pmos 0.15 0.5  10.45 {q qb VDDM q qb}
-}
-set columns {WBL 0.5 WBLB 5.46 RBL 5.95 VGC 8.74}
-set links   {q 2.02 qb 3.94}
-set straps  [list VSS 0 VDDM 11.39 VNW $width]
+load bitcell -silent
 
 # ------------------------------------------------------------------------------
 # Devices
 # ------------------------------------------------------------------------------
+# The device generators draw every device on a diffusion of its own, with
+# contact rows as wide as the device. The strips below share their diffusion
+# between devices of different widths, so the devices are painted with Magic's
+# own ndiff, pdiff and poly layers, and Magic extracts them as sg13_lv_nmos and
+# sg13_lv_pmos. A 0.3 um contact landing on a narrower device keeps 0.07 um
+# from its gate (Gat.d), so those contacts sit 0.14 um from the gate.
 
-array set span {}
-proc reach {net x} {
-    global span
-    if {![info exists span($net)]} {set span($net) [list $x $x]}
-    lassign $span($net) low high
-    set span($net) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+rect nwell -0.25 1.40 [expr {$width + 0.25}] $height
+
+# write access, pull-down, pull-down, write access: WBL WWL q qb VSS q qb WWL WBLB
+paint_all ndiff {
+    {0.12 0.65 0.42 0.95}  {0.42 0.70 0.74 0.90}  {0.74 0.65 2.06 0.95}
+    {2.06 0.70 2.38 0.90}  {2.38 0.65 2.68 0.95}
+}
+# read stack: RBL RWL x qb y RWL VGC
+rect ndiff 2.89 0.55 4.88 1.05
+
+# pull-ups q VDDM qb, keeper VDDM x
+paint_all pdiff {
+    {0.34 1.93 0.64 2.23}  {0.64 2.005 1.28 2.155}  {1.28 1.93 1.58 2.23}
+    {1.58 2.005 2.22 2.155}  {2.22 1.93 2.52 2.23}
+    {2.86 1.93 3.16 2.23}  {3.16 2.005 3.55 2.155}  {3.55 1.93 3.85 2.23}
 }
 
-# The generator puts a device's corner, not its origin, on the box, so each
-# size is made once in a scratch cell and then placed by its origin.
-load devices -silent
-array set made {}
-foreach {name type w l first nets} $strips {
-    if {[info exists made($type/$w/$l)]} continue
-    box values 0 0 0 0
-    magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf 1 \
-        topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 doports 0
-    set made($type/$w/$l) [instance list celldef $name]
+# gates with their contact pads
+paint_all poly {
+    {0.49 0.52 0.67 1.08}  {0.48 0.28 0.78 0.58}
+    {1.08 0.47 1.21 1.825}  {1.08 1.14 1.39 1.44}  {0.71 1.825 1.21 2.335}
+    {1.59 0.47 1.72 1.86}  {1.59 1.56 1.89 1.86}  {1.65 1.825 2.15 2.335}
+    {2.13 0.52 2.31 1.08}  {2.01 0.28 2.31 0.58}
+    {3.23 0.37 3.48 2.335}  {3.11 1.14 3.41 1.44}
+    {3.86 0.37 4.11 1.86}  {3.92 1.56 4.22 1.86}
+    {4.29 0.37 4.54 1.30}  {4.29 1.12 4.80 1.30}  {4.50 1.14 4.80 1.44}
 }
-
-load bitcell -silent
-set pads  {}
-set gates {}
-foreach {name type w l first nets} $strips {
-    lassign $geometry($type/$w/$l) half pad_y gate_y
-    set pitch [expr {2 * $half}]
-    set count [expr {[llength $nets] / 2}]
-    for {set index 0} {$index < $count} {incr index} {
-        set x [expr {$first + $index * $pitch + $half}]
-        getcell $made($type/$w/$l) child 0 0 parent ${x}um [expr {-$pad_y}]um
-        identify ${name}$index
-        lappend gates [list [lindex $nets [expr {2 * $index + 1}]] $x [expr {$gate_y - $pad_y}]]
-    }
-    for {set index 0} {$index <= $count} {incr index} {
-        lappend pads [list [lindex $nets [expr {2 * $index}]] [expr {$first + $index * $pitch}]]
-    }
-}
-
-# substrate and well ties on the cell edges, shared with the mirrored neighbour
-foreach {diffusion contact x} [list psd psc 0 nsd nsc $width] {
-    square $diffusion $x $pad_via 0.25
-    square $contact   $x $pad_via 0.08
-    square metal1     $x $pad_via 0.16
-    square via1       $x $pad_via 0.1
-}
-rect nwell $well_edge $bottom [expr {$width + 0.5}] $top
 
 # ------------------------------------------------------------------------------
-# Wiring
+# Contacts and ties
 # ------------------------------------------------------------------------------
 
-# pads: a bar to the column line, or a via below and a stub to the net's track
-array set column $columns
-foreach pad $pads {
-    lassign $pad net x
-    if {$net eq "y"} continue
-    if {[info exists column($net)]} {
-        set line $column($net)
-        rect metal1 [expr {min($x, $line - 0.145)}] -0.145 [expr {max($x, $line + 0.145)}] 0.145
-        square via1 $line 0 0.1
-        continue
-    }
-    rect metal1 [expr {$x - 0.13}] $pad_via [expr {$x + 0.13}] 0
-    square metal1 $x $pad_via 0.145
-    square via1 $x $pad_via 0.1
-    if {[dict exists $straps $net] && [dict get $straps $net] == $x} continue
-    wire metal2 $x $pad_via $level($net)
-    square via2 $x $level($net) 0.1
-    reach $net $x
+foreach x {0.19 0.81 1.32 1.83 2.45 2.96 3.59 4.65} {
+    rect ndc $x 0.72 [expr {$x + 0.16}] 0.88
+}
+foreach x {0.41 1.35 2.29 2.93 3.62} {
+    rect pdc $x 2.00 [expr {$x + 0.16}] 2.16
+}
+paint_all pc {
+    {0.55 0.35 0.71 0.51}  {2.08 0.35 2.24 0.51}
+    {1.16 1.21 1.32 1.37}  {1.66 1.63 1.82 1.79}
+    {3.18 1.21 3.34 1.37}  {3.99 1.63 4.15 1.79}  {4.57 1.21 4.73 1.37}
 }
 
-# gates: Metal1 up to a via, a stub to the gate track
-foreach gate $gates {
-    lassign $gate net x y
-    if {$net in {q qb}} {set net $net.g}
-    rect metal1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $gate_via
-    square metal1 $x $gate_via 0.145
-    square via1 $x $gate_via 0.1
-    wire metal2 $x $gate_via $level($net)
-    square via2 $x $level($net) 0.1
-    reach $net $x
+# substrate tie in the corner, shared by four cells, well tie shared by two
+square psd 0 0 0.25
+square psc 0 0 0.08
+rect nsd [expr {$width - 0.25}] 1.75 [expr {$width + 0.25}] 2.25
+square nsc $width 2.00 0.08
+
+# ------------------------------------------------------------------------------
+# Metal1
+# ------------------------------------------------------------------------------
+
+# rails, half in each of the two rows that share them
+rect metal1 -0.2 -0.14 [expr {$width + 0.2}] 0.14
+rect metal1 -0.2 [expr {$height - 0.14}] [expr {$width + 0.2}] [expr {$height + 0.14}]
+
+paint_all metal1 {
+    {1.32 0 1.48 0.93}
+    {1.30 2.00 1.56 2.48}  {2.88 2.00 3.14 2.48}
+    {0.50 0.325 0.95 0.535}  {1.85 0.325 2.29 0.535}
+    {0.16 0.67 0.38 1.10}  {2.42 0.67 2.64 1.10}
+    {2.93 0.58 3.15 1.005}  {4.62 0.58 4.84 1.005}
+    {2.95 1.185 3.39 1.395}  {4.38 1.185 4.83 1.395}
+    {3.96 1.58 4.32 1.84}
+    {4.83 1.85 5.15 2.15}
 }
 
-# q and qb cross from the pad band to the gate band
-foreach {net x} $links {
-    wire metal2 $x $level($net) $level($net.g)
-    square via2 $x $level($net) 0.1
-    square via2 $x $level($net.g) 0.1
-    reach $net $x
-    reach $net.g $x
+# q: drains to the gates of the other inverter and up to its pull-up
+paint_all metal1 {
+    {0.76 0.72 1.02 0.88}  {0.81 0.72 0.97 2.16}  {0.81 1.63 1.87 1.79}
+    {0.36 2.00 0.97 2.16}
+}
+# qb: crosses q one level lower, and on Metal2 to the read stack
+paint_all metal1 {
+    {1.78 0.72 2.04 0.88}  {1.83 0.72 1.99 1.37}  {1.16 1.21 2.24 1.37}
+    {1.16 1.16 1.32 1.42}  {2.05 1.21 2.27 2.16}
+    {2.05 2.00 2.50 2.16}
+}
+# x: read stack to keeper
+paint_all metal1 {{3.59 0.67 3.78 2.16}  {3.57 2.00 3.83 2.16}}
+
+# ------------------------------------------------------------------------------
+# Metal2, Metal3 and vias
+# ------------------------------------------------------------------------------
+
+foreach {x y} {
+    0.80 0.43  2.00 0.43  3.10 1.29  4.55 1.29
+    0.27 0.855  2.53 0.855  3.04 0.855  4.73 0.855
+    2.16 1.71  4.12 1.71
+    0 0  1.40 2.48  4.99 2.00
+} {square via1 $x $y 0.1}
+
+foreach name {WWL RWL} {
+    rect metal2 0 [expr {$track($name) - 0.105}] $width [expr {$track($name) + 0.105}]
+}
+paint_all metal2 {
+    {0.12 0.745 0.80 0.965}  {1.95 0.745 2.68 0.965}
+    {2.89 0.745 3.70 0.965}  {4.05 0.745 4.88 0.965}
+    {2.01 1.605 4.27 1.815}
+    {-0.315 -0.115 0.315 0.115}  {1.085 2.365 1.715 2.595}  {4.675 1.885 5.305 2.115}
 }
 
-foreach net {q qb q.g qb.g x} {
-    track metal3 $level($net) {*}$span($net)
+foreach {x y} {0.60 0.855  2.10 0.855  3.50 0.855  4.20 0.855  0 0  1.40 2.48  4.99 2.00} {
+    square via2 $x $y 0.1
 }
-
-# Rails run past both edges, so that a via on the edge keeps its end cap.
-foreach net {WWL RWL VDDM VNW VSS} {
-    track metal3 $level($net) 0 $width
-}
-
-# vertical lines, the full height of the cell
-foreach {net x} [concat $columns $straps] {
-    rect metal2 [expr {$x - 0.1}] [expr {$bottom - 0.145}] [expr {$x + 0.1}] $top
-}
-foreach {net x} $straps {
-    square via2 $x $level($net) 0.1
+foreach {net x} $columns {
+    rect metal3 [expr {$x - 0.1}] -0.15 [expr {$x + 0.1}] [expr {$height + 0.15}]
 }
 
 # ------------------------------------------------------------------------------
 # Tile
 # ------------------------------------------------------------------------------
-# Odd columns are mirrored in x, so that neighbours share the n-well and the
-# ties on the edge; odd rows are mirrored in y, so that pairs share VSS.
+# Odd columns are mirrored in x and odd rows in y, each cell placed by its
+# own origin on the step grid.
 
 load tile16 -silent
 for {set row 0} {$row < 16} {incr row} {
@@ -196,7 +172,7 @@ for {set row 0} {$row < 16} {incr row} {
         set orient [lindex {0 h v 180} [expr {$col % 2 + 2 * ($row % 2)}]]
         set x [expr {($col + $col % 2) * $width}]
         set y [expr {($row + $row % 2) * $height}]
-        getcell bitcell $orient child 0 ${bottom}um parent ${x}um ${y}um
+        getcell bitcell $orient child 0 0 parent ${x}um ${y}um
         identify xr${row}c${col}
     }
 }
@@ -209,27 +185,22 @@ proc pin {name layer x y index} {
     port make $index
 }
 
-proc row_level {row y} {
-    global bottom height
-    set offset [expr {$y - $bottom}]
-    if {$row % 2} {set offset [expr {$height - $offset}]}
-    return [expr {$row * $height + $offset}]
-}
-
+array set column $columns
+set tile_height [expr {16 * $height}]
 set index 0
 foreach net {VDDM VNW VSS} {
-    pin $net metal3 0.3 [row_level 0 $level($net)] [incr index]
+    pin $net metal3 $column($net) [expr {$tile_height - 0.3}] [incr index]
 }
 foreach net {WWL RWL} {
     for {set row 0} {$row < 16} {incr row} {
-        pin $net$row metal3 0.3 [row_level $row $level($net)] [incr index]
+        set offset [expr {$row % 2 ? $height - $track($net) : $track($net)}]
+        pin $net$row metal2 0.3 [expr {$row * $height + $offset}] [incr index]
     }
 }
-set tile_height [expr {16 * $height}]
 foreach net {WBL WBLB RBL VGC} {
     for {set col 0} {$col < 16} {incr col} {
         set x [expr {$col % 2 ? ($col + 1) * $width - $column($net) : $col * $width + $column($net)}]
-        pin $net$col metal2 $x [expr {$tile_height - 0.3}] [incr index]
+        pin $net$col metal3 $x [expr {$tile_height - 0.3}] [incr index]
     }
 }
 
