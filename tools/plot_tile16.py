@@ -20,7 +20,7 @@ PNG = ROOT / "doc" / "plots" / "tile16.png"
 LAYER_PROPERTIES = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 
 # picture size in pixels
-WIDTH, HEIGHT = 1200, 520
+WIDTH, HEIGHT = 1000, 540
 
 
 def main():
@@ -34,12 +34,14 @@ def main():
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
 
-    # two cells wide and two rows high, from the tile's corner
+    # two cells wide and two rows high, from the tile's corner; pairs of cells
+    # are placed on a grid of two steps, read from the placements because the
+    # cell's rails and straps reach past its step
     layout = view.cellview(0).layout()
-    cell = layout.cell("bitcell")
-    width = cell.dbbox().width()
-    height = cell.dbbox().height()
-    view.zoom_box(db.DBox(-0.5, -0.5, 2 * width, 2 * height))
+    places = [instance.dcplx_trans.disp for instance in layout.cell("tile16").each_inst()]
+    width = min(place.x for place in places if place.x > 0.01)
+    height = min(place.y for place in places if place.y > 0.01)
+    view.zoom_box(db.DBox(-0.5, -0.5, width + 0.5, height + 0.5))
     PNG.parent.mkdir(parents=True, exist_ok=True)
     view.save_image(str(PNG), WIDTH, HEIGHT)
     print(f"wrote {PNG.relative_to(ROOT)}")
