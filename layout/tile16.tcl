@@ -26,13 +26,15 @@ proc paint_all {layer shapes} {
 # on Metal3. Rows are mirrored in y, so pairs share the VSS rail with its
 # substrate tie (y = 0) and the n-well with the VDDM rail (y = height); columns
 # are mirrored in x, so pairs share the VSS strap (x = 0) and the well tie
-# with the VNW strap (x = width).
+# (x = width). The n-well of each row pair is one piece, so VNW reaches it
+# through the ties of the first column pair only.
 
 set width  4.99
 set height 2.48
 
 # Metal3 columns
-set columns {VSS 0 WBL 0.60 VDDM 1.40 WBLB 2.10 RBL 3.50 VGC 4.20 VNW 4.99}
+set columns {VSS 0 WBL 0.60 VDDM 1.40 WBLB 2.10 RBL 3.50 VGC 4.20}
+set well_tie {4.99 2.00}
 
 # Metal2 tracks, centre y
 array set track {WWL 0.43 RWL 1.29}
@@ -141,7 +143,7 @@ foreach {x y} {
     0.80 0.43  2.00 0.43  3.10 1.29  4.55 1.29
     0.27 0.855  2.53 0.855  3.04 0.855  4.73 0.855
     2.16 2.01  4.12 1.71
-    0 0  1.40 2.48  4.99 2.00
+    0 0  1.40 2.48
 } {square via1 $x $y 0.1}
 
 foreach name {WWL RWL} {
@@ -151,10 +153,10 @@ paint_all metal2 {
     {0.12 0.745 0.80 0.965}  {1.95 0.745 2.68 0.965}
     {2.89 0.745 3.70 0.965}  {4.05 0.745 4.88 0.965}
     {2.01 1.905 4.27 2.115}  {3.97 1.605 4.27 2.115}
-    {-0.315 -0.115 0.315 0.115}  {1.085 2.365 1.715 2.595}  {4.675 1.885 5.305 2.115}
+    {-0.315 -0.115 0.315 0.115}  {1.085 2.365 1.715 2.595}
 }
 
-foreach {x y} {0.60 0.855  2.10 0.855  3.50 0.855  4.20 0.855  0 0  1.40 2.48  4.99 2.00} {
+foreach {x y} {0.60 0.855  2.10 0.855  3.50 0.855  4.20 0.855  0 0  1.40 2.48} {
     square via2 $x $y 0.1
 }
 foreach {net x} $columns {
@@ -178,6 +180,18 @@ for {set row 0} {$row < 16} {incr row} {
     }
 }
 
+# VNW strap between the first two columns, with a via stack on the well tie of
+# every row. A strap in every column pair coupled each row's lines to VDD,
+# which stopped the tile bench at the cold corners (doc/notes/compact-cell.md).
+lassign $well_tie tie_x tie_y
+for {set row 0} {$row < 16} {incr row} {
+    set y [expr {$row * $height + ($row % 2 ? $height - $tie_y : $tie_y)}]
+    square via1 $tie_x $y 0.1
+    rect metal2 [expr {$tie_x - 0.315}] [expr {$y - 0.115}] [expr {$tie_x + 0.315}] [expr {$y + 0.115}]
+    square via2 $tie_x $y 0.1
+}
+rect metal3 [expr {$tie_x - 0.1}] -0.15 [expr {$tie_x + 0.1}] [expr {16 * $height + 0.15}]
+
 # ports, each on a small piece of its own metal in the top cell
 proc pin {name layer x y index} {
     square $layer $x $y 0.1
@@ -189,6 +203,7 @@ proc pin {name layer x y index} {
 array set column $columns
 set tile_height [expr {16 * $height}]
 set index 0
+set column(VNW) $tie_x
 foreach net {VDDM VNW VSS} {
     pin $net metal3 $column($net) [expr {$tile_height - 0.3}] [incr index]
 }
