@@ -144,39 +144,74 @@ of 3 for the macro, 1 of 1 for the tile).
 
 ### 2.2 Drawn tile
 
-The 16 x 16 tile is drawn by a Magic script on the kit's device generators
-(`layout/tile16.tcl`, built by `make layout` into `build/layout/tile16.gds`). The bit cell is
-drawn once as one row of devices and stepped. Odd columns are mirrored, so that neighbours
-share the n-well and the ties on the cell edge, and odd rows are mirrored, so that pairs share
-the VSS rail. In the cell the two pull-downs share their VSS contact, the two pull-ups their
-VDDM contact and the read stack its inner nodes. The picture shows the lower left corner of the
-tile, two cells by two rows (`doc/plots/tile16.png`, written by `tools/plot_tile16.py`).
+The 16 x 16 tile is drawn by a Magic script (`layout/tile16.tcl`, built by `make layout` into
+`build/layout/tile16.gds`). The bit cell has two device rows. The write access and pull-down
+devices share one diffusion strip (WBL, WWL, q, VSS, qb, WWL, WBLB), the read stack lies on a
+second strip beside it, and the pull-ups and the keeper form the n-well row. The devices are
+painted with Magic's own device layers, because the kit's generators cannot share a diffusion
+between devices of different widths. WWL and RWL run on Metal2 across the cell, and WBL, WBLB,
+RBL, VGC and the VSS and VDDM straps on Metal3 along it. Odd rows are mirrored, so that pairs
+share the VSS rail with its substrate tie and the n-well with the VDDM rail, and odd columns
+are mirrored, so that pairs share the VSS strap and the well tie. One VNW strap, between the
+first two columns, reaches the well ties of every row. The picture shows the lower left
+corner of the tile, two cells by two rows (`doc/plots/tile16.png`, written by
+`tools/plot_tile16.py`).
 
 ![Lower left corner of the drawn tile](doc/plots/tile16.png)
 
-The drawn figures are given below, from `signoff run signoff/tile.toml` (DRC, LVS and
-extraction) on the commit that added the tile; in the CI run DRC, LVS, extraction, the bench
-and the well-tie fault passed again and the tile's area figure read 19,069 um².
+The drawn figures are given below. They come from `signoff run signoff/tile.toml -j 3` on the
+commit "Tile script: one VNW strap for the tile, between the first two columns, in place of a
+strap in every column pair; fault patch follows the script", and the line capacitances from
+`tools/wire_caps.py` on `build/extracted/tile16.spice` of that commit (`signoff extract
+signoff/tile.toml tile16`, identical to the run's netlist). The verdict of that run is SIGNOFF
+FAIL: DRC, LVS, extraction and the well-tie fault pass, and tile_rw stops at two corners.
 
 | Figure | Value |
 |---|---|
-| Bit cell | 13.2 um x 5.61 um, 74.1 um² |
-| Tile, on the step grid | 211.2 um x 89.76 um, 18,957 um² |
-| Tile, bounding box (ties and rails reach past the grid) | 211.76 um x 90.05 um, 19,069 um² |
+| Bit cell | 4.99 um x 2.48 um, 12.38 um² |
+| Tile, on the step grid | 79.84 um x 39.68 um, 3,168 um² |
+| Tile, bounding box (rails and straps reach past the grid) | 80.47 um x 40.24 um, 3,238 um² |
 | DRC, kit's KLayout deck | no violation |
 | LVS, Magic extraction and netgen | 2,560 devices and 99 ports match |
-| Extracted wiring capacitance | 7,073 fF; each RWL 104 fF, WWL 66 fF, RBL 24 fF, WBL 21 fF, WBLB 23 fF |
+| Well-tie fault (`tests/faults/tile_well_tie.patch`) | caught by LVS |
+| Extracted wiring capacitance | 1,874 fF in all |
+
+The wiring capacitance of each line is the sum of every capacitor of the extracted netlist
+with a terminal on that line, coupling capacitors counted whole, averaged over the 16 lines
+of its kind and divided by the 16 cells on a line. Device junction and gate capacitance is
+not among these capacitors, because Magic gives diffusion no capacitor and the device models
+add it from the extracted sizes and areas. The table below splits each figure into the part
+to VSS, VDDM and VNW and the part to other signals.
+
+| Line | Per line (16 cells) | Per cell | To supplies | To signals |
+|---|---|---|---|---|
+| RWL | 31.95 fF | 2.00 fF | 0.44 fF | 1.56 fF |
+| WWL | 31.83 fF | 1.99 fF | 0.61 fF | 1.38 fF |
+| RBL | 15.74 fF | 0.98 fF | 0.05 fF | 0.94 fF |
+| WBL | 15.60 fF | 0.98 fF | 0.49 fF | 0.49 fF |
+| WBLB | 14.27 fF | 0.89 fF | 0.26 fF | 0.63 fF |
+| VGC | 15.73 fF | 0.98 fF | 0.07 fF | 0.92 fF |
 
 The tile_rw bench drives the extracted tile at its own ports. It writes the checkerboard into
 all 256 cells, holds them for two cycles with VDDM on VRET, reads every row through
 precharged read bitlines, then writes and reads the inverse, all at 4 MHz. Each read compares
-RBL with half the supply 225 ns into the cycle (512 reads). In the CI run it gave 0 bit
-errors at tt, ss_cold, ff_hot, sf_cold and fs_hot.
+RBL with half the supply 225 ns into the cycle (512 reads). Its results in the run above are
+given below, with ngspice's analysis time from `rusage all`.
 
-The drawn cell is far larger than the 3.0 um x 2.0 um that the schematic levels assume, and its
-wiring per cell is 6.5 fF on RWL, 4.1 fF on WWL and 1.5 fF on RBL, against the 0.6 fF and
-0.4 fF estimated. The macro's access and strobe timing have not been run with it yet, and the
-macro's store-and-return run does not use the extracted tile yet (pending list).
+| Corner | Result | Analysis time |
+|---|---|---|
+| tt | 0 bit errors | 237 s |
+| ff_hot | 0 bit errors | 233 s |
+| fs_hot | 0 bit errors | 218 s |
+| ss_cold | no value: "timestep too small" at 1.388 us, in the read of row 0 | 63 s |
+| sf_cold | no value: "timestep too small" at 0.390 us, in the write of the odd rows | 48 s |
+
+The stops at the cold corners are open. They follow the capacitance between VNW and the
+switching lines while the bench holds VNW at VDD through 1 ohm (design note on the compact
+cell). The drawn cell is about twice the 3.0 um x 2.0 um that the schematic levels assume,
+and its wiring per cell is 2.0 fF on RWL, 2.0 fF on WWL and 1.0 fF on RBL, against the 0.6 fF
+and 0.4 fF estimated. The macro's access and strobe timing have not been run with it yet,
+and the macro's store-and-return run does not use the extracted tile yet (pending list).
 
 ### 2.3 Model, logic and flow
 
