@@ -50,6 +50,7 @@ the trigger. The results are given below.
 | RWL to qb capacitors removed | same stop |
 | VNW on an ideal source of its own | passes both stops |
 | every capacitor on VNW removed | passes both stops |
+| 1.5 pF from VNW to VSS, on the final layout | passes the ss_cold stop; the sf_cold one stays (0.390 us) |
 
 The stops follow the capacitance between VNW and the switching nets, with VNW held at VDD
 through the bench's 1 ohm. The first layout had 220 fF on VNW, from a Metal3 strap in every
@@ -58,6 +59,10 @@ row pair, which is one piece, reaches the other ties. VNW still carries about 17
 52 fF, RWL 35 fF, q 30 fF, VDDM 28 fF), and the cold corners still stop. The strap was
 not the main part. The rest was not traced to its shapes; the Metal1 and poly of the
 pull-up row over the n-well are the likely part, as Magic extracts their capacitance to the
-well. The settings that pass (reltol 1e-4, VNW on its
+well. For comparison, the extraction of the first tile script (13.2 um x 5.61 um cell, which passed
+tile_rw at all five corners) carries 1,809 fF on VNW, 791 fF of it to VDDM and 726 fF to VSS,
+from its VNW Metal3 track beside the VDDM and VSS tracks in every row. That much capacitance
+to quiet nets is out of reach in the compact cell, and 1.5 pF alone did not clear sf_cold.
+The settings that pass (reltol 1e-4, VNW on its
 own source) are in the bench and the tile's configuration, which this work does not change.
 The cause inside ngspice is not found.
