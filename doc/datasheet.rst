@@ -316,11 +316,8 @@ signoff/pistil.toml retain --corner C --samples 0``, schematic).
 
 The read access against supply is shown below (``doc/plots/access.png``, drawn by
 ``tools/plot_access.py`` from ``signoff sim signoff/pistil.toml model --corner C --at
-vdd=0.55,0.60,0.65``). It was drawn before the model bench took the read path from the clock
-pin, and its transistor curve is the bench's earlier reference, the column parts of the
-read-margin bench at one row, which leaves out the input flip-flops, the rest of the decoder
-and the header and lies below the read path (112.43 against 106.0 ns at ss_cold). It has not
-been drawn again.
+vdd=0.55,0.60,0.65`` at ss_cold, tt and ff_hot, on the commit that took the model's reference
+from the clock pin), the model beside its transistor reference, the whole read path.
 
 .. image:: plots/access.png
 
