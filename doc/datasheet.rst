@@ -403,8 +403,9 @@ for it.
 8 Area
 ======
 
-The area is given below. The tile is drawn and measured. The macro is an estimate, four tiles
-for the array and the periphery not yet drawn.
+The area is given below. The tile is drawn and measured (README, drawn tile). The array is
+an estimate of four tiles on the step grid; the periphery is not drawn and its area is not
+estimated, so no figure for the whole macro is given.
 
 .. list-table::
    :header-rows: 1
@@ -414,22 +415,22 @@ for the array and the periphery not yet drawn.
      - Size
      - Area
    * - Bit cell, drawn
-     - 13.2 um x 5.61 um
-     - 74.1 um²
+     - 4.99 um x 2.48 um
+     - 12.38 um²
    * - 16 x 16 tile, drawn (bounding box)
-     - 211.76 um x 90.05 um
-     - 19,069 um²
-   * - Array of four tiles, estimated
-     - 
-     - 76,300 um²
+     - 80.47 um x 40.24 um
+     - 3,238 um²
+   * - Array of four tiles on the step grid, estimated
+     - 79.84 um x 158.72 um
+     - 12,672 um²
    * - Kit SRAM macro RM_IHPSG13_1P_256x8_c3_bm_bist (2 kbit), for comparison
      - 236.80 um x 74.10 um
      - 17,547 um²
 
-The kit's figure comes from its own datasheet of that macro (section "Area"). The drawn bit
-cell is about twelve times the 3.0 um x 2.0 um that the plan assumed, because it is drawn from
-the kit's device generators under the logic rules, with every device on its own diffusion.
-A 1 kbit array of these cells is about four times the area of the kit's 2 kbit macro.
+The kit's figure comes from its own datasheet of that macro (section "Area"). The cell is drawn
+in two device rows, the core and write access devices on one diffusion and the read stack on a
+second, with the pull-ups and keeper in the n-well row and mirrored neighbours sharing rails and
+wells. The 1 kbit array takes about 72 % of the kit's whole 2 kbit macro.
 
 9 Open items
 ============
@@ -442,8 +443,10 @@ made.
 - The strobe waits for the replica's full discharge, and access on the schematic is 115.4 ns
   at ss_cold against the 100 ns that would leave 20 ns for extraction.
 - The extracted tile has not joined the whole-circuit runs, so store and return and access
-  are judged on the schematic array. The drawn cell's wiring (6.5 fF of RWL, 4.1 fF of WWL
-  and 1.5 fF of RBL a cell) is far above the estimate that the schematic array carries.
+  are judged on the schematic array. The compact cell's wiring (2.0 fF of RWL and WWL and
+  0.9 to 1.0 fF on each bitline a cell) is above the estimate that the schematic array
+  carries, and with it the read at ss_cold exceeds 120 ns or reads rows wrong (note on the
+  drawn wiring in the schematic).
 - A 128-cell read bitline (a stretch goal) reads 2 bits wrong at 0.55 V at four corners, and
   its run at ss_cold stops with "timestep too small" (CI run).
 - Reset during sleep drops the periphery and header controls together, so the captured READY
