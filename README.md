@@ -206,12 +206,17 @@ given below, with ngspice's analysis time from `rusage all`.
 | ss_cold | no value: "timestep too small" at 1.388 us, in the read of row 0 | 63 s |
 | sf_cold | no value: "timestep too small" at 0.390 us, in the write of the odd rows | 48 s |
 
-The stops at the cold corners are open. They follow the capacitance between VNW and the
-switching lines while the bench holds VNW at VDD through 1 ohm (design note on the compact
-cell). The drawn cell is about twice the 3.0 um x 2.0 um that the schematic levels assume,
-and its wiring per cell is 2.0 fF on RWL, 2.0 fF on WWL and 1.0 fF on RBL, against the 0.6 fF
-and 0.4 fF estimated. The macro's access and strobe timing have not been run with it yet,
-and the macro's store-and-return run does not use the extracted tile yet (pending list).
+At the configuration's reltol 5e-4 of that run the cold corners stopped. They follow the
+capacitance between VNW and the switching lines while the bench holds VNW at VDD through
+1 ohm (design note on the compact cell). The tile configuration therefore runs at reltol 1e-4,
+with which ss_cold and sf_cold gave 0 bit errors (`signoff sim signoff/tile.toml tile_rw
+--corner ss_cold,sf_cold` on the merge of the compact cell); the CI run's figures are in
+section 6. The drawn cell's wiring per cell is 2.0 fF on RWL and WWL and about 1.0 fF on each
+bitline, against the 0.6 fF and 0.4 fF that the schematic levels carry. With the drawn figures
+in the schematic array the read at ss_cold took 123.5 ns or read rows wrong, depending on the
+replica's load, so the schematic keeps the estimate (note on the drawn wiring in the
+schematic, pending item `drawn_wiring`), and the macro's store-and-return run does not use
+the extracted tile (pending row `tile16_macro`).
 
 ### 2.3 Model, logic and flow
 
