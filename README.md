@@ -206,6 +206,20 @@ given below, with ngspice's analysis time from `rusage all`.
 | ss_cold | no value: "timestep too small" at 1.388 us, in the read of row 0 | 63 s |
 | sf_cold | no value: "timestep too small" at 0.390 us, in the write of the odd rows | 48 s |
 
+In the CI run of the commit "Tile configuration at reltol 1e-4 (the compact tile's bench
+stopped at ss_cold and sf_cold at 5e-4); access plot drawn again from the model's read-path
+reference" (2026-12-24, started 10:40 UTC, 76 minutes, exit 0, SIGNOFF PASS for the tile and
+SIGNOFF OPEN for the macro), with the tile configuration at reltol 1e-4, tile_rw gave 0 bit
+errors at every corner, and DRC, LVS, extraction and the well-tie fault passed again:
+
+| Corner | Result | Analysis time | Timepoints (accepted, rejected) |
+|---|---|---|---|
+| tt | 0 bit errors | 417 s | 3,510 and 783 |
+| ss_cold | 0 bit errors | 306 s | 2,799 and 503 |
+| ff_hot | 0 bit errors | 500 s | 3,897 and 1,150 |
+| sf_cold | 0 bit errors | 383 s | 3,246 and 701 |
+| fs_hot | 0 bit errors | 363 s | 3,248 and 547 |
+
 At the configuration's reltol 5e-4 of that run the cold corners stopped. They follow the
 capacitance between VNW and the switching lines while the bench holds VNW at VDD through
 1 ohm (design note on the compact cell). The tile configuration therefore runs at reltol 1e-4,
@@ -364,15 +378,16 @@ timepoints. The plan's budget is beside it.
 | model | three block runs, the fit and the model in Icarus | 5 | 38 to 41 s of ngspice analysis a corner | 1,635 and 62 in the access run at ss_cold | 4 min |
 | logic | Yosys read, Icarus reset test, Verilator bench of 22 cases | 1 | 17 s wall | | 10 min with the flow |
 | flow | stock flow of the control block on two cores, two slack runs | 1 | 75 s wall | | with the logic |
-| tile_rw | extracted tile, 39 cycles, reltol 5e-4 (tile configuration) | 5 | 291 to 340 s (309 s at tt) | 3,008 and 473 at tt | tile, 12 min in all |
+| tile_rw | extracted compact tile, 39 cycles, reltol 1e-4 (tile configuration; CI run of the commit "Tile configuration at reltol 1e-4", 76 minutes) | 5 | 306 to 500 s (417 s at tt) | 3,510 and 783 at tt | tile, 12 min in all |
 
 The store-and-return run misses its budget by about 2.5 times (50 minutes at tt) and the wake
 run by up to 1.8 times, the read-margin runs take up to 1.15 times the plan's 20 s, and the
-tile_rw runs take about 26 CPU minutes for five corners against the 12 minutes planned for the
-tile; all stand in the pending list. The whole CI run (66 minutes) misses the specification's
-30-minute aim: the five store-and-return runs, started together 2.5 minutes into the run,
-take 45 to 55 minutes each, and the tile configuration runs after the macro's (about 9
-minutes). The store-and-return run needs reltol 1e-4, because at
+tile_rw runs of the compact tile at reltol 1e-4 take about 33 CPU minutes for five corners
+against the 12 minutes planned for the tile; all stand in the pending list. The whole CI run
+(66 minutes; 76 minutes for the commit "Tile configuration at reltol 1e-4") misses the
+specification's 30-minute aim: the five store-and-return runs, started together 2.5 minutes
+into the run, take 45 to 55 minutes each, and the tile configuration runs after the macro's
+(about 9 minutes, about 20 minutes at reltol 1e-4). The store-and-return run needs reltol 1e-4, because at
 5e-4 it stopped with "timestep too small" at three corners (design note on tolerance and
 solver); at 5e-4 the tt run took 1,852 s.
 The cause of those stops is not found. Two short reproducers (`make repro-store-return`,
