@@ -387,7 +387,7 @@ against the 12 minutes planned for the tile; all stand in the pending list. The 
 (66 minutes; 76 minutes for the commit "Tile configuration at reltol 1e-4") misses the
 specification's 30-minute aim: the five store-and-return runs, started together 2.5 minutes
 into the run, take 45 to 55 minutes each, and the tile configuration runs after the macro's
-(about 9 minutes, about 20 minutes at reltol 1e-4). The store-and-return run needs reltol 1e-4, because at
+(about 9 minutes, at reltol 1e-4 too, since its five runs go together). The store-and-return run needs reltol 1e-4, because at
 5e-4 it stopped with "timestep too small" at three corners (design note on tolerance and
 solver); at 5e-4 the tt run took 1,852 s.
 The cause of those stops is not found. Two short reproducers (`make repro-store-return`,
