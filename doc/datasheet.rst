@@ -327,10 +327,12 @@ from the clock pin), the model beside its transistor reference, the whole read p
 The 16 x 16 tile is drawn and judged on its extraction in its own configuration
 (``signoff/tile.toml``). Its bench writes the checkerboard into all 256 cells, holds them for
 two cycles with the array on VRET, reads every row, then writes and reads the inverse at
-4 MHz. It gave 0 bit errors at all five corners (extracted, CI run). The whole-circuit runs
-above still use the schematic array, far column and far row as cells, because the macro's
-operating point with the tile's 256 cells held at their initial values did not converge
-within the bench's time limit (section 9).
+4 MHz. With the compact cell (4.99 um x 2.48 um) and the tile configuration at reltol 1e-4 it
+gave 0 bit errors at all five corners (extracted, CI run of the commit "Tile configuration at
+reltol 1e-4", 2026-12-24, 76 minutes, exit 0). The whole-circuit runs above still use the
+schematic array, far column and far row as cells, because the macro's operating point with
+the tile in it was not found within the bench's time limit, whether its cells were held at
+their initial values or written first (section 9).
 
 6 Start-up and calibration
 ==========================
