@@ -125,7 +125,7 @@ inputs through 2 kOhm.
      - every corner
    * - Read access, falling edge to the last DOUT bit at half supply
      - 120 ns at most (specification); 115.4 ns on the schematic (CI run)
-     - ss_cold, 0.55 V, 0 C
+     - ss_cold, 0.55 V, 0 C, 10 fF on each DOUT
    * - Control outputs after the rising edge
      - 32.7 ns for the routed block (no wire RC, ``ctrl_routed``, CI run); the macro runs
        carry 22 ns
@@ -227,7 +227,8 @@ the least of 30 fixed-seed samples at each corner.
      - standard-cell transistors, CI run
 
 Note that the access figure was taken with the schematic array. The specification sets it
-after extraction, which the macro runs do not reach yet (section 9).
+after extraction, which the macro runs do not reach yet (section 9). Store and return fails on
+the extracted tile at tt, ff_hot and fs_hot (section 9).
 
 5.2 Over the corners
 --------------------
@@ -332,7 +333,8 @@ gave 0 bit errors at all five corners (extracted, CI run of the commit "Tile con
 reltol 1e-4", 2026-12-24, 76 minutes, exit 0). The whole-circuit runs above still use the
 schematic array, far column and far row as cells, because the macro's operating point with
 the tile in it was not found within the bench's time limit, whether its cells were held at
-their initial values or written first (section 9).
+their initial values or written first (section 9). Store and return fails on the extracted
+tile at tt, ff_hot and fs_hot (section 9).
 
 6 Start-up and calibration
 ==========================
@@ -447,8 +449,10 @@ made.
 - The extracted tile has not joined the whole-circuit runs, so store and return and access
   are judged on the schematic array. The compact cell's wiring (2.0 fF of RWL and WWL and
   0.9 to 1.0 fF on each bitline a cell) is above the estimate that the schematic array
-  carries, and with it the read at ss_cold exceeds 120 ns or reads rows wrong (note on the
-  drawn wiring in the schematic).
+  carries. With the extracted tile in the array the shipped replica strobes before the column
+  read buffer switches, so a stored 0 is read as 1 and store and return fails at tt, ff_hot
+  and fs_hot. Replicas resized for the drawn wiring made the read at ss_cold exceed 120 ns or
+  read rows wrong (note on the drawn wiring in the schematic).
 - A 128-cell read bitline (a stretch goal) reads 2 bits wrong at 0.55 V at four corners, and
   its run at ss_cold stops with "timestep too small" (CI run).
 - Reset during sleep drops the periphery and header controls together, so the captured READY

@@ -14,10 +14,11 @@ Every block is a transistor circuit at schematic level with estimated wiring, th
 logic runs as SystemVerilog through ngspice's d_cosim with a delay that bounds its synthesized
 standard cells (the routed block is slower, section 2.3), and the 16 x 16 tile of bit cells is drawn (section 2.2). In the whole-circuit benches
 the far column (64 cells) and the far row (16 cells) are transistor cells and every other cell
-is a collapsed transistor load; the extracted tile has not joined the macro runs yet (section
-3.2). A real-number model of the macro, fitted to block runs at each corner, carries access,
-margin, trim code and leakage, and the control logic is verified around it and taken through
-the kit's stock OpenROAD flow (section 2.3). The datasheet is `doc/datasheet.rst`.
+is a collapsed transistor load; with the extracted tile in its array the macro fails store and
+return at tt, ff_hot and fs_hot (section 2.2). A real-number model of the macro, fitted to
+block runs at each corner, carries access, margin, trim code and leakage, and the control
+logic is verified around it and taken through the kit's stock OpenROAD flow (section 2.3).
+The datasheet is `doc/datasheet.rst`.
 
 ## 1 Block diagram
 
@@ -66,8 +67,8 @@ runs on the extracted tile.
 | Row | Limit | Figure (worst) | Where | Netlist | Status |
 |---|---|---|---|---|---|
 | function_typical: store and return at tt | 0 bit errors | 0 of 62 checks | tt | schematic | met |
-| store_return: every corner | 0 bit errors | 0 of 62 checks at each corner | all five | schematic | met |
-| wake: rail switch to first correct read | at most 4 us | 1.679 us (1.606 to 1.679) | ss_cold | schematic | met |
+| store_return: every corner | 0 bit errors | 0 of 62 checks at each corner | all five | schematic | met on the schematic, fails on the extracted tile at tt, ff_hot and fs_hot (pending tile16_macro) |
+| wake: rail switch to first correct read | at most 4 us | 1.679 us (1.606 to 1.679) | ss_cold | schematic | met on the schematic; with the extracted tile no correct read follows the wake at tt, ff_hot and fs_hot (pending tile16_macro) |
 | wake_data (own row): words across a wake, READY and SLEEP edges | 0 errors | 0 | all five | schematic | met |
 | wake_saturation (own row): SAT after the wake search | 0 | set at every corner | all five | schematic | missed (pending) |
 | read_margin: after trim, least of 30 samples | at least 50 mV | 163.6 mV; 30 of 30 runs give a value at every corner | sf_cold, sample 8 | schematic | met |
@@ -230,7 +231,9 @@ bitline, against the 0.6 fF and 0.4 fF that the schematic levels carry. With the
 in the schematic array the read at ss_cold took 123.5 ns or read rows wrong, depending on the
 replica's load, so the schematic keeps the estimate (note on the drawn wiring in the
 schematic, pending item `drawn_wiring`), and the macro's store-and-return run does not use
-the extracted tile (pending row `tile16_macro`).
+the extracted tile (pending row `tile16_macro`). With the tile in the array the macro reads a
+stored 0 as 1 at tt, ff_hot and fs_hot, because the replica strobe comes before the column
+read buffer switches.
 
 ### 2.3 Model, logic and flow
 
@@ -311,7 +314,7 @@ that starts the read's evaluate half to the last DOUT bit at half supply.
 |---|---|---|
 | Setup, inputs before the rising edge | 40 ns | ss_cold; the input flip-flops delay D to match the clock insertion |
 | Hold, inputs after the rising edge | 5 ns at most; 0.5 ns or less measured | every corner |
-| Read access from the falling edge | 120 ns at most (specification) | ss_cold, 0.55 V, 0 C |
+| Read access from the falling edge | 120 ns at most (specification) | ss_cold, 0.55 V, 0 C, 10 fF on each DOUT |
 | Sleep entry | READY low up to 30.3 ns after edge S (routed control block at ss_cold, ctrl_routed bench; the macro runs carry 22 ns), array on VRET after S + 1, periphery off after S + 2; the clock must then stop low | edge S samples SLEEP high |
 | Wake | READY high after the sixth edge from the one that samples SLEEP low | |
 
